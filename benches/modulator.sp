@@ -1,0 +1,52 @@
+* Modulator from a supply ramp and reset, 128 counted cycles at DC +0.25 FS
+
+* The supply ramps with rst held, the clock starts at 10 us, and rst is
+* released in the middle of phase 1 of the fourth cycle. The 128 counted
+* decisions start at the next rising clk edge, so the run holds 132 cycles.
+
+.include cells/modulator.spice
+
+.param u=0.25
+.param tclk={1/150k}
+.param tstart=10u
+.param trel={tstart + 3.25*tclk}
+
+* supply through its source and bond resistance, board decoupling at the pins
+Vsupply supply 0 pwl(0 0 5u {vdd})
+Rsupply supply vdd 1
+Cdecouple vdd 0 100n
+
+* bias current from the bench, from vdd
+Ibias vdd ibias pwl(0 0 5u 2u)
+Rbias vdd ibias 100meg
+Cbias ibias 0 2p
+
+* clock and reset through their source impedance
+Vclk clksrc 0 pulse(0 {vdd} {tstart} 5n 5n {tclk/2 - 5n} {tclk})
+Rclk clksrc clk 1k
+Cclk clk 0 1p
+Vrst rstsrc 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel + 5n} 0)
+Rrst rstsrc rst 1k
+Crst rst 0 1p
+
+* input at common mode vdd/2, tracking the supply, with its RC filter
+Vinp inpsrc 0 pwl(0 0 5u {vdd*(0.5 + u/2)})
+Vinn innsrc 0 pwl(0 0 5u {vdd*(0.5 - u/2)})
+Rinp inpsrc inp 1k
+Rinn innsrc inn 1k
+Cinp inp 0 10p
+Cinn inn 0 10p
+
+xmodulator inp inn clk rst ibias bit vdd 0 modulator
+
+* decimator input and wire
+Cbit bit 0 20f
+
+.control
+set wr_singlescale
+save v(clk) v(rst) v(bit) v(supply) i(vsupply)
+tran 50n 890.1u
+wrdata modulator.txt v(clk) v(rst) v(bit) v(supply) i(vsupply)
+rusage time tranpoints
+.endc
+.end

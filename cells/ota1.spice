@@ -1,0 +1,99 @@
+* First-integrator OTA: fully differential folded cascode, PMOS input pair
+
+.subckt ota1 inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
+
+* tail, 4 uA, twice the vbp diode
+Xtail tail vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+
+* input pair, 2 uA each, W/L = 40 near weak inversion for gm and low Vsg at ss_cold
+* The n-well goes to vdd, not to the tail. The well-to-substrate junction then
+* loads vdd, and the junction current on the tail flows in from the well, where
+* the sense mirror below can take it out. The body effect costs about 35 mV of
+* Vsg and still leaves about 0.2 V across the tail at ss_cold with 0.432 V in.
+Xinp foldn inp tail vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+Xinn foldp inn tail vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+
+* folding sinks on cmc, 4 uA, four times the vbn diode of the bias cell so cmc = vbn at balance
+* L = 5 um because NMOS output resistance in this kit is poor at short length
+Xsinkp sinkp cmc vss vss sg13_lv_nmos w=16u l=5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+Xsinkn sinkn cmc vss vss sg13_lv_nmos w=16u l=5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+
+* sink cascodes, 4 uA, a quarter of the fold cascode W/L at twice its current
+* They share vbnc with the fold cascodes, and their higher Vgs leaves about
+* 0.2 V across the sinks. A plain two-device NMOS stack does not reach 60 dB
+* at the hot corners, so the sink itself is cascoded.
+Xmidp foldp vbnc sinkp vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xmidn foldn vbnc sinkn vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* fold cascodes, 2 uA, wide for weak inversion and low Vdsat at the bottom of the swing
+Xcascnp outp vbnc foldp vss sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+Xcascnn outn vbnc foldn vss sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+
+* top sources, 2 uA, same fingers as the vbp diode
+Xtopp topp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xtopn topn vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+
+* PMOS cascodes, 2 uA
+Xcascpp outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xcascpn outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+
+* output dummies, minimum width
+* The NMOS dummy sits beside the PMOS cascode drain and sinks the junction
+* current that drain drives into the output (1.2 nA at ff_hot). The PMOS dummy
+* sits beside the NMOS cascode drain and sources current back. Its length
+* (0.5 um) makes the four currents on the node add to zero at ff_hot: 1.2 nA in
+* from the PMOS drain, 1.6 nA out through the NMOS dummy, 0.46 nA in through
+* the PMOS dummy, 0.05 nA out through the NMOS drain. Their channel conductance
+* is part of the output resistance.
+Xdumnp outp vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdumpp outp vdd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdumnn outn vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdumpn outn vdd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* tail leakage sense, a copy of one input device with its gate at vdd
+* The n-well at vdd drives junction current into the tail through three source
+* diffusions (9.1 um^2, 53.6 um each) and the tail drain, about four times the
+* sense drain (7.6 um^2, 43 um) in area and in perimeter. The sense drain
+* collects its own junction current and the 1:4 mirror sinks four times that
+* from the tail, so the two cancel. At ff_hot the sense drain sees 1.2 V of
+* reverse bias against 0.5 V on the tail, and the short mirror gains about 2
+* from DIBL, so the pair ends up about 31 nA (0.8 %) short of the tail current.
+Xsense leak vdd tail vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+
+* sense mirror, 1:4, minimum devices
+Xmirin leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmir1 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmir2 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmir3 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmir4 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* mirror dummies
+* With almost no input the four mirror outputs sit at Vgs near 0 and each
+* sinks its own off current from the tail. Each PMOS dummy sources the same
+* current back (L = 0.14 um sets the match at ff_hot).
+Xdummir1 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdummir2 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdummir3 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdummir4 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* wire loads (vbn is not used inside, the sinks take cmc)
+Cw_inp inp vss 5f
+Cw_inn inn vss 5f
+Cw_outp outp vss 5f
+Cw_outn outn vss 5f
+Cw_cmc cmc vss 5f
+Cw_vbn vbn vss 1f
+Cw_vbnc vbnc vss 5f
+Cw_vbp vbp vss 5f
+Cw_vbpc vbpc vss 5f
+Cw_vdd vdd vss 5f
+Cw_tail tail vss 3f
+Cw_foldp foldp vss 3f
+Cw_foldn foldn vss 3f
+Cw_sinkp sinkp vss 2f
+Cw_sinkn sinkn vss 2f
+Cw_topp topp vss 2f
+Cw_topn topn vss 2f
+Cw_leak leak vss 1f
+
+.ends ota1

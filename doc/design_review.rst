@@ -1,0 +1,113 @@
+Design review findings
+======================
+
+The architecture plan was reviewed before any design work by reviewers who had
+only the specification and the plan. Each finding below names its failing
+case, its severity, what the design does about it and the testbench or run
+that covers it. Figures are from the schematic (no layout is drawn yet) and
+name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its figure
+   * - 1
+     - Leakage row at ff_hot with the plates at 0.99 V and 0.33 V. A
+       rail-tied dummy adds conductance of the same sign as its partner, so
+       the differential charge with dummies is at least that without them,
+       and at 125 C channel current swamps the junction current that the
+       dummies are ratioed to.
+     - serious
+     - Row kept as written. Attempt 1 (rail-tied dummies) is built and
+       recorded in *Leakage on the hold nodes*. The mirrored replica-node
+       compensation and stacked short switches are the next attempts.
+     - int1_leak, nominal and five fixed-seed mismatch samples at ff_hot.
+       FINDING1
+   * - 2
+     - The leakage bench holds a plate for a whole hold phase, a state that
+       lasts only the non-overlap gap in operation, so a model fed from it
+       would add an error the circuit lacks and miss the real ones.
+     - serious
+     - The row bench stays as the specification defines it. The model will
+       take its leakage from the operating sequence (summing-node charge per
+       period at 0.5 FS, sampled-voltage error at the end of phase 1). The
+       reset equalises the halves, so no off switch joins a summing node to
+       an output.
+     - Not built yet: the model and its block simulations are on the
+       pending list.
+   * - 3
+     - At +0.5 FS with v = -1 the DAC plate steps by 0.81 V and the summing
+       node would jump below vss, turning on every off NMOS on it.
+     - serious
+     - vcmi = 0.4 VDD, 3 pF of cmim on each OTA1 output, transmission-gate
+       summing switches. Budget: both summing nodes within 0.1 V of the
+       rails at \|u - v\| = 1.5.
+     - int1_loop transient (two DAC steps at \|u - v\| = 1.5 after reset)
+       prints summing_min_v and summing_max_v. FINDING3
+   * - 4
+     - Phase margin shown in phase 2 only. In phase 1 beta is near 1 and the
+       load lighter, so the loop crosses higher.
+     - serious
+     - Both loops are broken in both phases with the switched-capacitor
+       load, and the lower margin is the figure.
+     - int1_loop and int2_loop (Tian probes, both phases, differential and
+       common mode). FINDING4
+   * - 5
+     - The second integrator's DAC path was undefined. A floating Cd2 in
+       phase 1 gives a diverging loop whose ones fraction still passes.
+     - serious
+     - Cs2 samples y1 in phase 1 and its input plates are shorted in
+       phase 2. Cd2 goes to vcm in phase 1 and to the rails by the bit in
+       phase 2.
+     - int2_loop transient fits y2[n+1] - y2[n] = c2 y1 - d2 v VDD over
+       eight cycles of bench y1 and bit. FINDING5
+   * - 6
+     - CI time: twenty modulator transients at an unmeasured cost could
+       exceed the CI budget.
+     - serious
+     - Budget 4 CPU minutes for one 132-cycle transient, only the bit and
+       the supply current saved, planted faults aimed at block benches.
+     - CPU time of one transient at each corner, from the CI run, in the
+       README. FINDING6
+   * - 7
+     - Long channels leak more in this kit (the NMOS threshold falls with
+       length), so long switches for low DIBL make leakage worse.
+     - serious
+     - Off switches on hold nodes are NMOS at L = 0.13 um, where the
+       threshold peaks. PMOS switches are at 0.25 um, where their off
+       current is a quarter of the 0.13 um figure.
+     - vt_length at tt and ff_hot, tabled in *Leakage on the hold nodes*
+       (for example Vtn 0.410 V at 0.13 um and 0.135 V at 10 um, tt).
+   * - 8
+     - ota1_ac cannot close the dynamic CMFB at DC, so the gain would be read
+       off a saturated stage. The loop decks' summing nodes float at DC too.
+     - moderate
+     - ota1_ac sets cmc by bisection until the output common mode is vcm
+       within 0.5 mV, then runs .ac. The loop decks give the summing nodes
+       1 GH inductors to vcmi and set cmc by the same search behind a 1 GH
+       inductor. Each deck says which.
+     - ota1_ac, int1_loop, int2_loop. FINDING8
+   * - 9
+     - rst had no port on the comparator. As a third NAND input it can give
+       bit = bitb = 1 and short the DAC rails, and the first decision would
+       compare y2 = 0 exactly.
+     - moderate
+     - rst and rstb on the comparator, StrongARM held in precharge through
+       an enable that only rises after a whole phase 2 with rst low, NOR SR
+       latch forced to bit = 0 (it cannot reach bit = bitb = 1). rst is
+       released while clk is high, so the first counted decision sees
+       y2 = +d2.
+     - modulator (first counted bit) and comparator_check (reset_ok).
+       FINDING9
+   * - 10
+     - 2 um dummy pairs on the OTA1 outputs at ff_hot add more conductance
+       than 66 dB allows.
+     - moderate
+     - Minimum-width dummies (0.15 um) on the OTA outputs, their lengths set
+       for cancellation at ff_hot and their conductance in the gain.
+     - ota1_ac at ff_hot. FINDING10
