@@ -69,8 +69,8 @@ Rclk_t clksrc_t clk_t 1k
 Vrst_t rstsrc_t 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel + 5n} 0)
 Rrst_t rstsrc_t rst_t 1k
 
-* transient copy: y1 steps in mid phase 2, bit changes 20 ns after each
-* rising clk edge, as the comparator would
+* transient copy: y1 steps in mid phase 2, the bit changes 100 ns after each
+* rising clk edge, once phi2d is down at every corner
 Vy1p_t y1psrc_t 0 pwl(0 0 5u {vdd/2}
 + 35.0000u {vdd/2} 35.0050u {vdd/2} 41.6667u {vdd/2} 41.6717u {vdd/2+0.1}
 + 48.3333u {vdd/2+0.1} 48.3383u {vdd/2+0.1} 55.0000u {vdd/2+0.1}
@@ -86,13 +86,13 @@ Vy1n_t y1nsrc_t 0 pwl(0 0 5u {vdd/2}
 Ry1p_t y1psrc_t y1p_t 1k
 Ry1n_t y1nsrc_t y1n_t 1k
 Vbit_t bitsrc_t 0 pwl(0 0
-+ 36.6867u 0 36.6917u {vdd} 43.3533u {vdd} 43.3583u 0 50.0200u 0
-+ 50.0250u {vdd} 56.6867u {vdd} 56.6917u 0 63.3533u 0 63.3583u 0 70.0200u 0
-+ 70.0250u {vdd} 76.6867u {vdd} 76.6917u {vdd} 83.3533u {vdd} 83.3583u 0)
++ 36.7667u 0 36.7717u {vdd} 43.4333u {vdd} 43.4383u 0 50.1000u 0
++ 50.1050u {vdd} 56.7667u {vdd} 56.7717u 0 63.4333u 0 63.4383u 0 70.1000u 0
++ 70.1050u {vdd} 76.7667u {vdd} 76.7717u {vdd} 83.4333u {vdd} 83.4383u 0)
 Vbitb_t bitbsrc_t 0 pwl(0 0 5u {vdd}
-+ 36.6867u {vdd} 36.6917u 0 43.3533u 0 43.3583u {vdd} 50.0200u {vdd}
-+ 50.0250u 0 56.6867u 0 56.6917u {vdd} 63.3533u {vdd} 63.3583u {vdd}
-+ 70.0200u {vdd} 70.0250u 0 76.6867u 0 76.6917u 0 83.3533u 0 83.3583u {vdd})
++ 36.7667u {vdd} 36.7717u 0 43.4333u 0 43.4383u {vdd} 50.1000u {vdd}
++ 50.1050u 0 56.7667u 0 56.7717u {vdd} 63.4333u {vdd} 63.4383u {vdd}
++ 70.1000u {vdd} 70.1050u 0 76.7667u 0 76.7717u 0 83.4333u 0 83.4383u {vdd})
 Rbit_t bitsrc_t bit_t 1k
 Rbitb_t bitbsrc_t bitb_t 1k
 

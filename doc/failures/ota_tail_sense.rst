@@ -32,5 +32,5 @@ Fix
 None yet. The error is common mode and under 1 % of the tail current, so gain
 and bandwidth do not move. A better match needs the sense drain held near the
 tail voltage, or a 1:1 mirror with equal drain voltages. The channel current of
-the sense device is not the issue: with its gate at vdd and its source on the
+the sense device is not the cause: with its gate at vdd and its source on the
 tail it is reverse biased and carries under 1 pA.
