@@ -16,6 +16,7 @@
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 2u
 Rbias vdd ibias 100meg
+Cbias ibias 0 2p
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 xreference vcm vcmi vdd 0 reference
 
@@ -64,6 +65,7 @@ xcomparator y2p y2n compclk rst rstb bit bitb vdd 0 comparator
 Vsupply_t vdd_t 0 pwl(0 0 5u {vdd})
 Ibias_t vdd_t ibias_t pwl(0 0 5u 2u)
 Rbias_t vdd_t ibias_t 100meg
+Cbias_t ibias_t 0 2p
 Vclk_t clksrc_t 0 pulse(0 {vdd} 10u 5n 5n {tclk/2 - 5n} {tclk})
 Rclk_t clksrc_t clk_t 1k
 Vrst_t rstsrc_t 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel + 5n} 0)

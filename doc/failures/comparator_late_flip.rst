@@ -32,9 +32,11 @@ Fix
 
 - The spice options carry chgtol=1e-16, so the step control sees fF nodes.
   With it the small deck and the modulator kept every decision, and the
-  first 14 counted bits matched the loop equations. To keep the cost down
-  reltol went from 1e-4 to 1e-3. trtol=1 also cured the small deck, at a
-  similar cost.
+  first 14 counted bits matched the loop equations. trtol=1 also cured the
+  small deck, at a similar cost. A trial with reltol=1e-3 to win back the
+  time ran at tt and ss_cold but stopped with "timestep too small" at ss_hot
+  in the modulator (393 us) and in int2_loop (73 us), so reltol stays at
+  1e-4, where the same int2_loop deck ran through.
 - The comparator locks its decision. Once either detector fires, a NOR latch
   cleared while phi1 is low takes the strobe down, so the StrongARM
   precharges for the rest of phase 1 and the SR latch alone holds the bit.
