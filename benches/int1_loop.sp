@@ -9,6 +9,10 @@
 * supply ramp with the real clock generator and a bit held at 0, input at
 * +0.5 FS, so that each phase 2 steps the DAC plates by |u - v| = 1.5.
 
+* Every node gets 1 TOhm to ground. Without it the PSP transients stall or
+* stop with "timestep too small" at some clock edges, chiefly at ss_hot.
+.option rshunt=1e12
+
 .param tclk={1/150k}
 .param trel={10u + 3.25*tclk}
 
@@ -212,14 +216,34 @@ foreach phase 1 2
 end
 
 * summing-node excursion over two DAC steps after reset
-* the 1 GH inductors only serve the AC runs, and their L/dt terms swamp
-* the matrix in a transient, so they shrink to 1 uH here
-alter lsump = 1e-6
-alter lsumn = 1e-6
-alter lcmc = 1e-6
-alter lsum2p = 1e-6
-alter lsum2n = 1e-6
-alter lcmc2 = 1e-6
+* The loop copy goes dark for the transient. Its 1 GH inductors only serve
+* the AC runs and their L/dt terms swamp the matrix in a transient, so they
+* shrink to 1 nH, and its sources go to zero.
+alter lsump = 1e-9
+alter lsumn = 1e-9
+alter lcmc = 1e-9
+alter lsum2p = 1e-9
+alter lsum2n = 1e-9
+alter lcmc2 = 1e-9
+alter vsupply dc = 0
+alter ibias dc = 0
+alter vrstb dc = 0
+alter vcmcset dc = 0
+alter vphi1 dc = 0
+alter vphi1b dc = 0
+alter vphi1d dc = 0
+alter vphi1db dc = 0
+alter vphi2 dc = 0
+alter vphi2b dc = 0
+alter vphi2d dc = 0
+alter vphi2db dc = 0
+alter vdacpu dc = 0
+alter vdacpd dc = 0
+alter vdacnu dc = 0
+alter vdacnd dc = 0
+alter vin dc = 0
+alter vy2p dc = 0
+alter vy2n dc = 0
 save v(sump_t) v(sumn_t) v(rst_t)
 tran 20n 43.4u
 wrdata swing.txt v(sump_t) v(sumn_t) v(rst_t)

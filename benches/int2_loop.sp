@@ -9,6 +9,10 @@
 * supply ramp with the real clock generator and DAC drive, and takes y1 and
 * the bit from bench sources, so that a fit of y2 against both gives c2 and d2.
 
+* Every node gets 1 TOhm to ground. Without it the PSP transients stall or
+* stop with "timestep too small" at some clock edges, chiefly at ss_hot.
+.option rshunt=1e12
+
 .param tclk={1/150k}
 .param trel={10u + 3.25*tclk}
 
@@ -217,11 +221,29 @@ foreach phase 1 2
 end
 
 * second integrator charge per y1 step and per bit
-* the 1 GH inductors only serve the AC runs, and their L/dt terms swamp
-* the matrix in a transient, so they shrink to 1 uH here
-alter lsump = 1e-6
-alter lsumn = 1e-6
-alter lcmc = 1e-6
+* The loop copy goes dark for the transient. Its 1 GH inductors only serve
+* the AC runs and their L/dt terms swamp the matrix in a transient, so they
+* shrink to 1 nH, and its sources go to zero.
+alter lsump = 1e-9
+alter lsumn = 1e-9
+alter lcmc = 1e-9
+alter vsupply dc = 0
+alter ibias dc = 0
+alter vrstb dc = 0
+alter vcmcset dc = 0
+alter vphi1 dc = 0
+alter vphi1b dc = 0
+alter vphi1d dc = 0
+alter vphi1db dc = 0
+alter vphi2 dc = 0
+alter vphi2b dc = 0
+alter vphi2d dc = 0
+alter vphi2db dc = 0
+alter vdacpu dc = 0
+alter vdacpd dc = 0
+alter vdacnu dc = 0
+alter vdacnd dc = 0
+alter vy1 dc = 0
 save v(clk_t) v(y1p_t) v(y1n_t) v(bit_t) v(y2p_t) v(y2n_t) v(rst_t)
 tran 20n 88.4u
 let y1_t = v(y1p_t) - v(y1n_t)

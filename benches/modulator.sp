@@ -6,15 +6,19 @@
 
 .include cells/modulator.spice
 
+* Every node gets 1 TOhm to ground. Without it the PSP transients stall or
+* stop with "timestep too small" at some clock edges, chiefly at ss_hot.
+.option rshunt=1e12
+
 .param u=0.25
 .param tclk={1/150k}
 .param tstart=10u
 .param trel={tstart + 3.25*tclk}
 
-* supply through its source and bond resistance, board decoupling at the pins
-Vsupply supply 0 pwl(0 0 5u {vdd})
-Rsupply supply vdd 1
-Cdecouple vdd 0 100n
+* supply ramp, straight onto the pins
+* A source resistance with board decoupling made vdd the node where Newton
+* gave up at some clock edges, so the bench drives vdd directly.
+Vsupply vdd 0 pwl(0 0 5u {vdd})
 
 * bias current from the bench, from vdd
 Ibias vdd ibias pwl(0 0 5u 2u)
@@ -44,9 +48,9 @@ Cbit bit 0 20f
 
 .control
 set wr_singlescale
-save v(clk) v(rst) v(bit) v(supply) i(vsupply)
+save v(clk) v(rst) v(bit) v(vdd) i(vsupply)
 tran 50n 890.1u
-wrdata modulator.txt v(clk) v(rst) v(bit) v(supply) i(vsupply)
+wrdata modulator.txt v(clk) v(rst) v(bit) v(vdd) i(vsupply)
 rusage time tranpoints
 .endc
 .end

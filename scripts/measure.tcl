@@ -42,10 +42,11 @@ proc measure::read_table {path columns} {
         error "$path: fewer than two rows"
     }
 
+    # ngspice repeats a time point at some breakpoints, so equal is allowed
     set previous -Inf
     foreach row $rows {
-        if {[lindex $row 0] <= $previous} {
-            error "$path: first column does not increase at [lindex $row 0]"
+        if {[lindex $row 0] < $previous} {
+            error "$path: first column falls at [lindex $row 0]"
         }
         set previous [lindex $row 0]
     }

@@ -56,7 +56,12 @@ test table-4 {nan fails} -body {
 
 test table-5 {time running backwards fails} -body {
     measure::read_table [file join $cases time_backwards.txt] 3
-} -returnCodes error -match glob -result {*does not increase*}
+} -returnCodes error -match glob -result {*first column falls*}
+
+test table-7 {a repeated time point is read, and a crossing on it is found once} -body {
+    set rows [measure::read_table [file join $cases repeated_time.txt] 3]
+    list [llength $rows] [measure::crossings [measure::column $rows 0] [measure::column $rows 1] 0.5 rise]
+} -result {4 1.0}
 
 test table-6 {an empty table fails} -body {
     measure::read_table [file join $cases empty.txt] 3

@@ -24,8 +24,8 @@ Newton iteration over a long step there swings phi1 far enough to push a
 latch into its other state, where it then converges, and the PSP models
 loaded through OSDI have no voltage limiting to damp it. The truncation
 error control should have rejected such a step, but its default charge
-tolerance (chgtol = 1e-14 C) is ten times the whole charge of a latch node
-with 0.5 fF of wire and gate, so it never looked.
+tolerance (chgtol = 1e-14 C) is several times the whole charge that a latch
+node with a femtofarad or two of wire and gate swings, so it never looked.
 
 Fix
 ---
@@ -33,10 +33,7 @@ Fix
 - The spice options carry chgtol=1e-16, so the step control sees fF nodes.
   With it the small deck and the modulator kept every decision, and the
   first 14 counted bits matched the loop equations. trtol=1 also cured the
-  small deck, at a similar cost. A trial with reltol=1e-3 to win back the
-  time ran at tt and ss_cold but stopped with "timestep too small" at ss_hot
-  in the modulator (393 us) and in int2_loop (73 us), so reltol stays at
-  1e-4, where the same int2_loop deck ran through.
+  small deck, at a similar cost.
 - The comparator locks its decision. Once either detector fires, a NOR latch
   cleared while phi1 is low takes the strobe down, so the StrongARM
   precharges for the rest of phase 1 and the SR latch alone holds the bit.
@@ -48,6 +45,5 @@ Fix
 - The slave of the enable flip-flop opens on NOR(phi1, phi1_slow), about
   2 ns after phi1 falls, so the enable and phi1 never overlap at the fall.
 
-The modulator bench also gained 100 nF of board decoupling at the supply
-pins. Without it the transient stopped with "timestep too small" at node
-vdd 33 ns after a rising edge at 143 us, with the decoupling it ran on.
+The transients that still stopped with "timestep too small" are in
+*Transients stopping with "timestep too small"*.
