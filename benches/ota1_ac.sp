@@ -81,6 +81,16 @@ if error < 0.5e-3
   meas ac dc_gain_db find gain at=0.1
   meas ac unity_gain_hz when gain=0
 
+  * in-band noise, differential output over the differential gain
+  * Flicker from 1 Hz and thermal, open loop. The integrator multiplies it by
+  * about (Cs1 + Cp) / Cs1 at its input.
+  noise v(outp,outn) vinp dec 20 1 146.5
+  let noise_uv = inoise_total*1e6
+  print noise_uv
+  setplot previous
+  let density_1hz_uv = inoise_spectrum[0]*1e6
+  print density_1hz_uv
+
   tran 10n 10u
   let supply = -i(vdd)*1e6
   meas tran supply_ua avg supply from=5u to=10u

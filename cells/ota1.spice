@@ -3,20 +3,21 @@
 .subckt ota1 inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
 
 * tail, 4 uA, twice the vbp diode
-Xtail tail vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=6u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u
 
 * input pair, 2 uA each, W/L = 40 near weak inversion for gm and low Vsg at ss_cold
+* 160 um^2 of gate each for flicker noise, about 1 pF on each summing node
 * The n-well goes to vdd, not to the tail. The well-to-substrate junction then
 * loads vdd, and the junction current on the tail flows in from the well, where
 * the sense mirror below can take it out. The body effect costs about 35 mV of
 * Vsg and still leaves about 0.2 V across the tail at ss_cold with 0.432 V in.
-Xinp foldn inp tail vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-Xinn foldp inn tail vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+Xinp foldn inp tail vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+Xinn foldp inn tail vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
 * folding sinks on cmc, 4 uA, four times the vbn diode of the bias cell so cmc = vbn at balance
-* L = 5 um because NMOS output resistance in this kit is poor at short length
-Xsinkp sinkp cmc vss vss sg13_lv_nmos w=16u l=5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-Xsinkn sinkn cmc vss vss sg13_lv_nmos w=16u l=5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* L = 10 um for output resistance and flicker noise (128 um^2 each)
+Xsinkp sinkp cmc vss vss sg13_lv_nmos w=32u l=10u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+Xsinkn sinkn cmc vss vss sg13_lv_nmos w=32u l=10u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 
 * sink cascodes, 4 uA, a quarter of the fold cascode W/L at twice its current
 * They share vbnc with the fold cascodes, and their higher Vgs leaves about
@@ -29,9 +30,9 @@ Xmidn foldn vbnc sinkn vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76
 Xcascnp outp vbnc foldp vss sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 Xcascnn outn vbnc foldn vss sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 
-* top sources, 2 uA, same fingers as the vbp diode
-Xtopp topp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xtopn topn vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* top sources, 2 uA, same fingers as the vbp diode, L = 6 um for flicker noise
+Xtopp topp vbp vdd vdd sg13_lv_pmos w=24u l=6u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+Xtopn topn vbp vdd vdd sg13_lv_pmos w=24u l=6u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
 
 * PMOS cascodes, 2 uA
 Xcascpp outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
@@ -51,30 +52,27 @@ Xdumnn outn vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd
 Xdumpn outn vdd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * tail leakage sense, a copy of one input device with its gate at vdd
-* The n-well at vdd drives junction current into the tail through three source
-* diffusions (9.1 um^2, 53.6 um each) and the tail drain, about four times the
-* sense drain (7.6 um^2, 43 um) in area and in perimeter. The sense drain
-* collects its own junction current and the 1:4 mirror sinks four times that
-* from the tail, so the two cancel. At ff_hot the sense drain sees 1.2 V of
-* reverse bias against 0.5 V on the tail, and the short mirror gains about 2
-* from DIBL, so the pair ends up about 31 nA (0.8 %) short of the tail current.
-Xsense leak vdd tail vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+* Source and drain both sit on the mirror input, so the sense device carries
+* no channel current and adds nothing to the tail. Its two diffusions collect
+* 0.8 times the junction area on the tail (both input sources and the tail
+* drain), but at about 1.2 V of reverse bias against 0.5 V on the tail, so at
+* ff_hot it collects about four times the tail's junction current and the
+* mirror divides by four. The pair then runs 1.2 nA under the tail current at
+* ff_hot, against 11 nA over with no sense path.
+Xsense leak vdd leak vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
-* sense mirror, 1:4, minimum devices
-Xmirin leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xmir1 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xmir2 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xmir3 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xmir4 tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* sense mirror, 4:1, minimum devices
+Xmirin1 leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmirin2 leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmirin3 leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmirin4 leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xmirout tail leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* mirror dummies
-* With almost no input the four mirror outputs sit at Vgs near 0 and each
-* sinks its own off current from the tail. Each PMOS dummy sources the same
-* current back (L = 0.14 um sets the match at ff_hot).
-Xdummir1 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xdummir2 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xdummir3 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xdummir4 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* mirror dummy
+* The mirror output's drain junction and its DIBL excess at 0.8 V take
+* current from the tail. The PMOS dummy beside it sources about the same back
+* (L = 0.14 um sets the match at ff_hot).
+Xdummir tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * wire loads (vbn is not used inside, the sinks take cmc)
 Cw_inp inp vss 5f
