@@ -47,10 +47,11 @@ xmodulator inp inn clk rst ibias bit vdd 0 modulator
 Cbit bit 0 20f
 
 .control
+set num_threads=1
 set wr_singlescale
-save v(clk) v(rst) v(bit) v(vdd) i(vsupply)
+save v(clk) v(rst) v(bit) v(vdd) i(vsupply) v(xmodulator.y1p) v(xmodulator.y1n)
 tran 50n 890.1u
-wrdata modulator.txt v(clk) v(rst) v(bit) v(vdd) i(vsupply)
+wrdata modulator.txt v(clk) v(rst) v(bit) v(vdd) i(vsupply) v(xmodulator.y1p) v(xmodulator.y1n)
 rusage time tranpoints
 .endc
 .end

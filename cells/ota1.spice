@@ -57,7 +57,7 @@ Xdumpn outn vdd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=
 * 0.8 times the junction area on the tail (both input sources and the tail
 * drain), but at about 1.2 V of reverse bias against 0.5 V on the tail, so at
 * ff_hot it collects about four times the tail's junction current and the
-* mirror divides by four. The pair then runs 1.2 nA under the tail current at
+* mirror divides by four. The pair then runs 2.1 nA over the tail current at
 * ff_hot, against 11 nA over with no sense path.
 Xsense leak vdd leak vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 

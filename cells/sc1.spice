@@ -11,11 +11,15 @@ xin_p_p platep phi1db inp vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p pd=
 * passes the charge on, which keeps the top plate above vss
 xdac_up_p platep dacp_vdd_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xdac_down_p platep dacp_vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* plate dummies, each cancelling its partner's area junction current at ff_hot, 0.15 um minimum
-xin_n_dummy_p platep vdd vdd vdd sg13_lv_pmos w=1.3u l=0.25u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u
-xin_p_dummy_p platep vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
-xdac_up_dummy_p platep vss vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ad=0.105p as=0.105p pd=1.3u ps=1.3u
-xdac_down_dummy_p platep vdd vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* plate dummies, junction current only
+* Source and drain both sit on the plate, so the channel carries nothing. With
+* both diffusions collecting, each is half the width that cancels its partner's
+* area junction current at ff_hot, 0.15 um minimum. A rail-tied dummy carried
+* tens of nA of channel current here at ff_hot.
+xin_n_dummy_p platep vdd platep vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
+xin_p_dummy_p platep vss platep vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
+xdac_up_dummy_p platep vss platep vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.94u ps=0.94u
+xdac_down_dummy_p platep vdd platep vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 
 * positive half, Cs1 = 1.5 pF as three 0.5 pF units
 xcs_p1 topp platep cap_cmim w=18.2u l=18.2u
@@ -30,12 +34,12 @@ xtop_vcmi_p topp phi1 vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd
 xtop_sum_n_p topp phi2 sump vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 xtop_sum_p_p topp phi2b sump vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * top-plate dummies, sized as on the plate
-xtop_vcmi_dummy_p topp vdd vdd vdd sg13_lv_pmos w=0.86u l=0.25u ng=1 ad=0.258p as=0.258p pd=2.32u ps=2.32u
-xtop_sum_n_dummy_p topp vdd vdd vdd sg13_lv_pmos w=1.3u l=0.25u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u
-xtop_sum_p_dummy_p topp vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
+xtop_vcmi_dummy_p topp vdd topp vdd sg13_lv_pmos w=0.43u l=0.25u ng=1 ad=0.129p as=0.129p pd=1.46u ps=1.46u
+xtop_sum_n_dummy_p topp vdd topp vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
+xtop_sum_p_dummy_p topp vss topp vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
 * summing-node dummies, sized as on the plate
-xsum_top_n_dummy_p sump vdd vdd vdd sg13_lv_pmos w=1.3u l=0.25u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u
-xsum_top_p_dummy_p sump vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
+xsum_top_n_dummy_p sump vdd sump vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
+xsum_top_p_dummy_p sump vss sump vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
 
 * positive half, Ci1 = 10 pF as twenty 0.5 pF units
 xci_p1 sump outp cap_cmim w=18.2u l=18.2u
@@ -78,11 +82,11 @@ xin_p_n platen phi1db inn vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p pd=
 * passes the charge on, which keeps the top plate above vss
 xdac_up_n platen dacn_vdd_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xdac_down_n platen dacn_vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* plate dummies, each cancelling its partner's area junction current at ff_hot, 0.15 um minimum
-xin_n_dummy_n platen vdd vdd vdd sg13_lv_pmos w=1.3u l=0.25u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u
-xin_p_dummy_n platen vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
-xdac_up_dummy_n platen vss vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ad=0.105p as=0.105p pd=1.3u ps=1.3u
-xdac_down_dummy_n platen vdd vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* plate dummies, junction current only, as on platep
+xin_n_dummy_n platen vdd platen vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
+xin_p_dummy_n platen vss platen vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
+xdac_up_dummy_n platen vss platen vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.94u ps=0.94u
+xdac_down_dummy_n platen vdd platen vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 
 * negative half, Cs1 = 1.5 pF as three 0.5 pF units
 xcs_n1 topn platen cap_cmim w=18.2u l=18.2u
@@ -97,12 +101,12 @@ xtop_vcmi_n topn phi1 vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd
 xtop_sum_n_n topn phi2 sumn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 xtop_sum_p_n topn phi2b sumn vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * top-plate dummies, sized as on the plate
-xtop_vcmi_dummy_n topn vdd vdd vdd sg13_lv_pmos w=0.86u l=0.25u ng=1 ad=0.258p as=0.258p pd=2.32u ps=2.32u
-xtop_sum_n_dummy_n topn vdd vdd vdd sg13_lv_pmos w=1.3u l=0.25u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u
-xtop_sum_p_dummy_n topn vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
+xtop_vcmi_dummy_n topn vdd topn vdd sg13_lv_pmos w=0.43u l=0.25u ng=1 ad=0.129p as=0.129p pd=1.46u ps=1.46u
+xtop_sum_n_dummy_n topn vdd topn vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
+xtop_sum_p_dummy_n topn vss topn vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
 * summing-node dummies, sized as on the plate
-xsum_top_n_dummy_n sumn vdd vdd vdd sg13_lv_pmos w=1.3u l=0.25u ng=1 ad=0.39p as=0.39p pd=3.2u ps=3.2u
-xsum_top_p_dummy_n sumn vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
+xsum_top_n_dummy_n sumn vdd sumn vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
+xsum_top_p_dummy_n sumn vss sumn vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
 
 * negative half, Ci1 = 10 pF as twenty 0.5 pF units
 xci_n1 sumn outn cap_cmim w=18.2u l=18.2u
@@ -148,12 +152,12 @@ xreset_sum_p sump rstb sumn vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p p
 xreset_vcmi_p sump rst vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xreset_vcmi_n sumn rst vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * summing-node dummies of the reset switches, sized as on the plate
-xreset_sum_n_dummy_p sump vdd vdd vdd sg13_lv_pmos w=1.73u l=0.25u ng=1 ad=0.519p as=0.519p pd=4.06u ps=4.06u
-xreset_sum_p_dummy_p sump vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
-xreset_vcmi_dummy_p sump vdd vdd vdd sg13_lv_pmos w=0.43u l=0.25u ng=1 ad=0.129p as=0.129p pd=1.46u ps=1.46u
-xreset_sum_n_dummy_n sumn vdd vdd vdd sg13_lv_pmos w=1.73u l=0.25u ng=1 ad=0.519p as=0.519p pd=4.06u ps=4.06u
-xreset_sum_p_dummy_n sumn vss vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.693p as=0.693p pd=5.22u ps=5.22u
-xreset_vcmi_dummy_n sumn vdd vdd vdd sg13_lv_pmos w=0.43u l=0.25u ng=1 ad=0.129p as=0.129p pd=1.46u ps=1.46u
+xreset_sum_n_dummy_p sump vdd sump vdd sg13_lv_pmos w=0.86u l=0.25u ng=1 ad=0.258p as=0.258p pd=2.32u ps=2.32u
+xreset_sum_p_dummy_p sump vss sump vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
+xreset_vcmi_dummy_p sump vdd sump vdd sg13_lv_pmos w=0.21u l=0.25u ng=1 ad=0.063p as=0.063p pd=1.02u ps=1.02u
+xreset_sum_n_dummy_n sumn vdd sumn vdd sg13_lv_pmos w=0.86u l=0.25u ng=1 ad=0.258p as=0.258p pd=2.32u ps=2.32u
+xreset_sum_p_dummy_n sumn vss sumn vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
+xreset_vcmi_dummy_n sumn vdd sumn vdd sg13_lv_pmos w=0.21u l=0.25u ng=1 ad=0.063p as=0.063p pd=1.02u ps=1.02u
 * 28 kOhm at vcm, ss_cold
 xreset_out_n outp rst outn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xreset_out_p outp rstb outn vdd sg13_lv_pmos w=4u l=0.25u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u

@@ -111,3 +111,40 @@ name their run.
      - Minimum-width dummies (0.15 um) on the OTA outputs, their lengths set
        for cancellation at ff_hot and their conductance in the gain.
      - ota1_ac at ff_hot. FINDING10
+   * - 11
+     - Dummy current in operation. At ff_hot a rail-tied NMOS dummy of
+       2.31/0.13 um at Vgs = 0 carries about 20 nA of channel current, and
+       each summing node of sc1 carries several. Their net current is
+       integrated on Ci1 every period and returned by the CMFB, which moves
+       the OTA1 output common mode.
+     - moderate
+     - Every dummy in sc1 now has its source on its own node, so it carries
+       junction current only (attempt 2 in *Leakage on the hold nodes*).
+       The output swing budget is 0.54 +- 0.22 V at ss_cold, VDD/2 +- 0.22 V
+       at the other corners.
+     - modulator prints ota1_cm_min_v and ota1_cm_max_v over the counted
+       cycles of all five inputs at every corner. FINDING11
+   * - 12
+     - OTA1 flicker noise. With the first-cut input pair, .noise at the
+       ota1_ac operating point gave 16.9 uV rms over 1 to 146.5 Hz at tt and
+       21.1 uV at ss_hot, all flicker, against the 10 uV of the noise budget.
+       At the integrator input it grows by about (Cs1 + Cp) / Cs1.
+     - serious
+     - Input pair 80/2 um (16 fingers, 160 um^2 each), folding sinks 32/10 um,
+       tail 48/6 um and top sources 24/6 um, with the bias diodes and ota2
+       scaled to match.
+     - ota1_ac prints noise_uv (input-referred, 1 to 146.5 Hz) and
+       density_1hz_uv at every corner, with no row. FINDING12
+   * - 13
+     - OTA1 tail sense device. Its source sat on the tail, adding a whole
+       input-device diffusion and a channel path there, and at ff_hot it
+       over-corrected five-fold.
+     - moderate
+     - Source and drain of the sense device both on the mirror input, so it
+       collects junction current only and the tail carries nothing extra
+       (*OTA tail leakage sense over-corrects at ff_hot* among the design
+       failures).
+     - Scratch copy of ota1_ac printing the tail and input-device currents:
+       tail minus pair -2.1 nA at ff_hot, -1.4 nA at ss_hot, +0.16 nA at tt,
+       +0.04 nA at ss_cold (schematic).
+

@@ -7,9 +7,10 @@ Design
 At 125 C the off switches around the integrators leak enough to move the
 sampled charge, so every pass device on a hold node gets an off-state dummy
 beside it. The dummy is of the opposite type and has its drain on the same
-node. A PMOS dummy (gate, source and well at vdd) sits beside each NMOS
-switch, and an NMOS dummy (gate, source and body at vss) beside each PMOS
-switch. The NMOS switch's drain junction takes current out of the node and
+node. A PMOS dummy (gate and well at vdd) sits beside each NMOS switch, and
+an NMOS dummy (gate and body at vss) beside each PMOS switch. In sc1 the
+dummy's source sits on the node too, so it carries junction current only
+(attempt 2 below). In sc2 the source goes to the gate's rail (attempt 1). The NMOS switch's drain junction takes current out of the node and
 the PMOS dummy's junction puts it back, and the other pair works the same way
 in reverse.
 
@@ -202,7 +203,7 @@ are the DAC switches and the dummies themselves.
 Attempt 1: rail-tied dummies
 ----------------------------
 
-Attempt 1 is the scheme above, as drawn in sc1. One sampling plate, with the
+Attempt 1 is the scheme above with rail-tied dummies, as sc2 still has it. One sampling plate, with the
 same arrangement on platen:
 
 ::
@@ -280,12 +281,94 @@ at ff_hot in our own scratch runs, a1 came out 0.1493 against 0.1500 without
 dummies, which we put down to the signal-dependent dummy currents on the
 plates and the top plates.
 
-Next attempts
--------------
+Attempt 2: dummies that carry junction current only
+---------------------------------------------------
 
-Two directions are planned and none has results yet. The first gives each
-sampling-plate switch a matched dummy of the same type on a replica node that
-a follower holds at the plate voltage, and mirrors the dummy's current back
-onto the plate, so that the correction carries the same bias as the leak.
-The second replaces each plate switch by two short switches in series, whose
-middle node cuts the off current of the stack.
+Attempt 1 fails because a rail-tied dummy is a second off transistor with
+Vgs = 0, and its channel current swamps the junction current it was sized
+for. In attempt 2 every dummy in sc1 has its source on the same node as its
+drain, as the OTA tail sense device has. The gate stays at the off rail
+(vss for NMOS, vdd for PMOS) and the body at its rail. With Vds = 0 the
+channel carries nothing, and the dummy contributes the junction current of
+both its diffusions. Both diffusions now collect, so each dummy is half the
+width of its attempt 1 counterpart (0.15 um at least) to keep the area
+junction currents cancelled at ff_hot.
+
+Runs are ``signoff sim`` of int1_leak on a scratch copy of the cells with
+the attempt 2 sc1 (schematic), nominal and the five fixed-seed mismatch
+samples of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sc1_bare Qp - Qn (fC)
+     - sc1 Qp - Qn (fC)
+     - leak_ratio
+   * - ff_hot, nominal
+     - -3.15
+     - -3.57
+     - 0.884
+   * - ff_hot, five samples
+     - -4.67 to +3.19
+     - -15.6 to +7.77
+     - 0.034 to 1.30
+   * - tt, nominal
+     - -0.0093
+     - -0.0143
+     - 0.649
+
+The ratio rises tenfold over attempt 1 (0.094 at ff_hot, and 0.070 at tt
+from the same day's run of the sc1 of attempt 1), and it sits just below 1,
+where the analysis puts every passive dummy. ATTEMPT2_TRANSIENT
+
+Attempt 3: junction dummy size
+------------------------------
+
+A junction-only dummy is still passive. An NMOS drain junction takes more
+current out of the node as the node rises, and a PMOS drain junction in a
+well at vdd puts less current in, so both add conductance of the sign that
+the node already has. If this holds, the ratio can only fall as the dummies
+grow, and its best value is the 1 of no dummies at all. Attempt 3 tests this
+by scaling every attempt 2 dummy width by 0, 1 and 2 (0.15 um at least, same
+runs as above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width against attempt 2
+     - leak_ratio ff_hot
+     - leak_ratio tt
+   * - 0 (no dummies)
+     - 1.000
+     - 1.000
+   * - 1
+     - 0.884
+     - 0.649
+   * - 2
+     - 0.787
+     - 0.478
+
+At twice the width the five samples at ff_hot give 0.036 to 1.67. The ratio
+falls with size, as predicted. ATTEMPT3_TRANSIENT
+
+What the three attempts show
+----------------------------
+
+The differential charge of the row is the part of the leakage that follows
+the held voltage. Every off transistor and every junction on the plate adds
+conductance of the same sign, so no passive dummy, rail-tied or
+junction-only, can reduce it, and the ratio stays at or below 1. The bare
+plate's own differential charge comes mostly from the channel currents of
+the DAC switches at Vgs = 0 and moves through zero under mismatch (-4.67 to
++3.19 fC over the five samples), so the mismatch row needs a compensation
+that tracks each switch within a few mV of threshold, and several um^2 of
+gate on every device of the pair and its mirror.
+
+The scheme that can reach a ratio of 10 is the mirrored replica of the
+architecture: a dummy matched to each plate switch sits on a replica node
+that a follower holds at the plate voltage, and its current returns to the
+plate with the opposite sign through a mirror. It adds a follower and a bias
+branch, and such a change needs an independent review before it is built,
+which has not taken place. It is not built. sc1 keeps attempt 2, which reads
+best, and both leakage rows stay on the pending list with their figures.

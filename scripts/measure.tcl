@@ -188,6 +188,45 @@ proc measure::ones_fraction {times clk rst bit threshold cycles} {
     return [list [expr {double($ones) / $cycles}] [lindex $rises 0] [lindex $rises $cycles]]
 }
 
+# A latch flip is a change of the bit outside the decision window that
+# follows each rising clk edge. Only changes after $from are counted.
+proc measure::latch_flips {times clk bit threshold from window} {
+    set rises [crossings $times $clk $threshold rise]
+    set flips 0
+    foreach edge {rise fall} {
+        foreach t [crossings $times $bit $threshold $edge] {
+            if {$t <= $from} {
+                continue
+            }
+            set inside 0
+            foreach rise $rises {
+                if {$t >= $rise && $t <= $rise + $window} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                incr flips
+            }
+        }
+    }
+    return $flips
+}
+
+# Smallest and largest common mode of two columns over [from, to]
+proc measure::common_mode_range {times positive negative from to} {
+    set levels {}
+    foreach t $times p $positive n $negative {
+        if {$t >= $from && $t <= $to} {
+            lappend levels [expr {($p + $n) / 2.0}]
+        }
+    }
+    if {[llength $levels] == 0} {
+        error "no samples between $from and $to"
+    }
+    return [list [minimum $levels] [maximum $levels]]
+}
+
 # Average power delivered by a supply source over [from, to]. ngspice gives
 # a source's branch current flowing into its positive terminal, so a source
 # that delivers power carries a negative current.

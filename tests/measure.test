@@ -104,7 +104,7 @@ test value-1 {interpolation outside the record fails} -body {
 # A clock of period 1 with 2 % edges, rst falling at 3.25 (clk high), and a
 # bit that changes 0.1 after each rising edge, so that the bit read at the
 # falling edge is the new decision and the one read at the rising edge is
-# the previous one.
+# the previous one. The OTA1 outputs hold a common mode of 0.55 +- 0.01.
 proc modulator_record {pattern {vdd 1.2} {current -1e-5}} {
     set rows {}
     set cycles [expr {[llength $pattern] + 6}]
@@ -129,7 +129,8 @@ proc modulator_record {pattern {vdd 1.2} {current -1e-5}} {
         } else {
             set bit 0.0
         }
-        lappend rows [list $t $clk $rst $bit $vdd $current]
+        set y1p [expr {0.60 + 0.02 * sin(2.0 * $::pi * $t / 7.0)}]
+        lappend rows [list $t $clk $rst $bit $vdd $current $y1p 0.50]
     }
     return $rows
 }
@@ -154,7 +155,7 @@ test modulator-1 {ones fraction of a known pattern} -body {
     }
     set directory [fresh_directory modulator1]
     write_table $directory modulator.txt [modulator_record $pattern]
-    set figures [modulator_figures $directory]
+    set figures [modulator_figures $directory 128 0.2]
     list $ones [dict get $figures ones_fraction] [near [dict get $figures counted_from_us] 4.01e6 1e-3]
 } -result {80 0.625 1}
 
@@ -164,7 +165,7 @@ test modulator-2 {the count starts at the first rising edge after reset} -body {
     set pattern [ones_pattern]
     set directory [fresh_directory modulator2]
     write_table $directory modulator.txt [modulator_record $pattern]
-    set all [dict get [modulator_figures $directory] ones_fraction]
+    set all [dict get [modulator_figures $directory 128 0.2] ones_fraction]
     set late [lindex [measure::ones_fraction {*}[apply {{rows} {
         list [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 2] \
             [measure::column $rows 3]
@@ -175,16 +176,16 @@ test modulator-2 {the count starts at the first rising edge after reset} -body {
 test modulator-3 {power of a 10 uA draw at 1.2 V is 12 uW, and the sign counts} -body {
     set directory [fresh_directory modulator3]
     write_table $directory modulator.txt [modulator_record [ones_pattern] 1.2 -1e-5]
-    set delivered [dict get [modulator_figures $directory] analog_power_uw]
+    set delivered [dict get [modulator_figures $directory 128 0.2] analog_power_uw]
     write_table $directory modulator.txt [modulator_record [ones_pattern] 1.2 1e-5]
-    set absorbed [dict get [modulator_figures $directory] analog_power_uw]
+    set absorbed [dict get [modulator_figures $directory 128 0.2] analog_power_uw]
     list [near $delivered 12.0 1e-9] [near $absorbed -12.0 1e-9]
 } -result {1 1}
 
 test modulator-4 {too few cycles after reset fails} -body {
     set directory [fresh_directory modulator4]
     write_table $directory modulator.txt [modulator_record [lrange [ones_pattern] 0 99]]
-    modulator_figures $directory
+    modulator_figures $directory 128 0.2
 } -returnCodes error -match glob -result {only * rising clk edges after reset*}
 
 test modulator-5 {a record where rst never falls fails} -body {
@@ -194,12 +195,49 @@ test modulator-5 {a record where rst never falls fails} -body {
     }
     set directory [fresh_directory modulator5]
     write_table $directory modulator.txt $rows
-    modulator_figures $directory
+    modulator_figures $directory 128 0.2
 } -returnCodes error -result {rst never falls}
 
 test modulator-6 {a record with a column missing fails} -body {
     modulator_figures [file join $cases modulator_five_columns]
-} -returnCodes error -match glob -result {*5 fields, expected 6}
+} -returnCodes error -match glob -result {*5 fields, expected 8}
+
+test modulator-7 {a clean record has no latch flips} -body {
+    set directory [fresh_directory modulator7]
+    write_table $directory modulator.txt [modulator_record [ones_pattern]]
+    dict get [modulator_figures $directory 128 0.2] latch_flips
+} -result 0
+
+test modulator-8 {a glitch of the bit in the middle of a cycle is two flips} -body {
+    # the bit goes high for 0.05 at t = 37.6, in phase 2 of a counted cycle
+    # whose decision was 0
+    set rows {}
+    foreach row [modulator_record [ones_pattern]] {
+        set t [lindex $row 0]
+        if {$t > 37.58 && $t < 37.64} {
+            set row [lreplace $row 3 3 1.2]
+        }
+        lappend rows $row
+    }
+    set directory [fresh_directory modulator8]
+    write_table $directory modulator.txt $rows
+    set figures [modulator_figures $directory 128 0.2]
+    list [lindex [ones_pattern] 33] [dict get $figures latch_flips] [dict get $figures ones_fraction]
+} -result {0 2 0.625}
+
+test modulator-9 {a decision later than the window is counted as flips} -body {
+    # the same clean record read with a window shorter than the bit's 0.1 delay
+    set directory [fresh_directory modulator9]
+    write_table $directory modulator.txt [modulator_record [ones_pattern]]
+    expr {[dict get [modulator_figures $directory 128 0.05] latch_flips] > 0}
+} -result 1
+
+test modulator-10 {OTA1 output common mode over the counted cycles} -body {
+    set directory [fresh_directory modulator10]
+    write_table $directory modulator.txt [modulator_record [ones_pattern]]
+    set figures [modulator_figures $directory 128 0.2]
+    list [near [dict get $figures ota1_cm_min_v] 0.54 1e-4] [near [dict get $figures ota1_cm_max_v] 0.56 1e-4]
+} -result {1 1}
 
 # Loop gain
 

@@ -29,8 +29,44 @@ about 2 from DIBL, because its diode sits at 0.09 V and its outputs at 0.8 V.
 Fix
 ---
 
-None yet. The error is common mode and under 1 % of the tail current, so gain
-and bandwidth do not move. A better match needs the sense drain held near the
-tail voltage, or a 1:1 mirror with equal drain voltages. The channel current of
-the sense device is not the cause: with its gate at vdd and its source on the
-tail it is reverse biased and carries under 1 pA.
+The sense device now has its source and its drain on the mirror input
+(``leak``), as the leakage technique intends. It carries no channel current
+and adds no diffusion to the tail, and the mirror input sits at one diode
+drop, so both sense diffusions see about 1.2 V of reverse bias. Their area is
+0.8 times the junction area on the tail, and at 1.2 V against 0.5 V they
+collect about four times the tail's junction current at ff_hot, which the
+4:1 mirror (four diode devices, one output) divides back. A PMOS dummy beside
+the mirror output returns that output's own drain current.
+
+The error is the tail device's channel current minus those of the two input
+devices, from ota1_ac's operating point after its cmc search (schematic,
+``signoff sim`` of a scratch copy of ota1_ac that prints the three drain
+currents). The first two columns are the earlier runs described above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source on the tail
+     - No sense path
+     - Both diffusions on the mirror input
+   * - ff_hot
+     - +25.8 nA
+     - -11 nA
+     - -2.1 nA
+   * - ss_hot
+     -
+     -
+     - -1.4 nA
+   * - tt
+     -
+     -
+     - +0.16 nA
+   * - ss_cold
+     -
+     -
+     - +0.04 nA
+
+A negative error means the pair carries more than the tail device delivers,
+the junction current that the sense path leaves. At ff_hot it is 0.05 % of
+the 4 uA tail.

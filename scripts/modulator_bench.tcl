@@ -1,0 +1,120 @@
+# Modulator transients at five DC inputs, each its own ngspice run in its own folder
+
+source [file join [file dirname [info script]] modulator_figures.tcl]
+
+set inputs {-0.5 -0.25 0 0.25 0.5}
+set template benches/modulator.sp
+set cells cells/modulator.spice
+
+proc input_name {u} {
+    set magnitude [string map {. p} [format %.2f [expr {abs($u)}]]]
+    return [expr {$u < 0 ? "n$magnitude" : "p$magnitude"}]
+}
+
+# The template is a plain deck that includes the modulator and sets u. Each
+# run replaces those two lines and includes the corner's header and netlist.
+proc write_deck {path u} {
+    global env template cells
+    set handle [open $template r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set include_done 0
+    set param_done 0
+    set deck [list "* Modulator at u = $u FS, $env(SIGNOFF_CORNER)"]
+    foreach line [lrange $lines 1 end] {
+        if {[string match ".include cells/modulator.spice" $line]} {
+            lappend deck ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+                ".include [file normalize $cells]"
+            set include_done 1
+        } elseif {[regexp {^\.param u=} $line]} {
+            lappend deck ".param u=$u"
+            set param_done 1
+        } else {
+            lappend deck $line
+        }
+    }
+    if {!$include_done || !$param_done} {
+        error "$template: no modulator include or no u parameter"
+    }
+    set handle [open $path w]
+    puts $handle [join $deck \n]
+    close $handle
+}
+
+# CPU seconds and accepted points from the run's rusage lines
+proc run_cost {log} {
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]
+        || ![regexp {Transient timepoints = ([0-9]+)} $text -> points]} {
+        error "$log: no rusage lines"
+    }
+    foreach pattern {{Timestep too small} {[Ee]rror}} {
+        if {[regexp $pattern $text]} {
+            error "$log: ngspice reports $pattern"
+        }
+    }
+    return [list $seconds $points]
+}
+
+# start every run, then wait for each
+set runs {}
+foreach u $inputs {
+    set folder [file join $env(SIGNOFF_DIR) [input_name $u]]
+    file delete -force $folder
+    file mkdir $folder
+    write_deck [file join $folder modulator.sp] $u
+    set here [pwd]
+    cd $folder
+    set pipe [open "|ngspice -b modulator.sp >& run.log" r]
+    cd $here
+    lappend runs $u $folder $pipe
+}
+
+set failed 0
+foreach {u folder pipe} $runs {
+    read $pipe
+    if {[catch {close $pipe} message]} {
+        puts "input $u: ngspice failed: $message"
+        set failed 1
+    }
+}
+
+# figures of each run
+set flips 0
+set low Inf
+set high -Inf
+set slowest 0
+foreach {u folder pipe} $runs {
+    if {[catch {
+        lassign [run_cost [file join $folder run.log]] seconds points
+        set figures [modulator_figures $folder]
+    } message]} {
+        puts "input $u: $message"
+        set failed 1
+        continue
+    }
+    set name [input_name $u]
+    measure::figure ones_fraction_$name [dict get $figures ones_fraction]
+    measure::figure latch_flips_$name [dict get $figures latch_flips]
+    measure::figure cpu_minutes_$name [expr {$seconds / 60.0}]
+    measure::figure points_per_cycle_$name [expr {$points / 132.0}]
+    measure::figure ms_per_point_$name [expr {1e3 * $seconds / $points}]
+    if {$u == 0.25} {
+        measure::figure ones_fraction [dict get $figures ones_fraction]
+        measure::figure analog_power_uw [dict get $figures analog_power_uw]
+    }
+    incr flips [dict get $figures latch_flips]
+    set low [expr {min($low, [dict get $figures ota1_cm_min_v])}]
+    set high [expr {max($high, [dict get $figures ota1_cm_max_v])}]
+    set slowest [expr {max($slowest, $seconds / 60.0)}]
+}
+if {$failed} {
+    exit 1
+}
+measure::figure latch_flips $flips
+measure::figure ota1_cm_min_v $low
+measure::figure ota1_cm_max_v $high
+measure::figure cpu_minutes_max $slowest
