@@ -4,8 +4,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ishotdeltasigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := ota1 sc1 sc1_bare
 
-.PHONY: all sim test unit signoff pending blocks vt-sweep clean
+.PHONY: all sim test unit layout signoff pending blocks vt-sweep clean
 
 all: sim
 
@@ -13,13 +16,24 @@ all: sim
 sim:
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	tclsh tests/measure.test
 
+# drawn cells, from the Magic scripts
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: scripts/layout/%.tcl scripts/layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/sc1_bare.gds: scripts/layout/sc1.tcl
+
 # every configuration, whole
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
