@@ -110,11 +110,11 @@ proc place_capacitor {x y w top bottom channel} {
     rect metal6 [expr {$top_x - 0.82}] [expr {$center_y + [dict get $info top_metal] - 1.0}] \
         [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
     rect via5 [expr {$top_x - 0.63}] [expr {$island_y - 0.63}] [expr {$top_x + 0.63}] [expr {$island_y + 0.63}]
-    foreach {x y} [list $bottom_x $bottom_y $top_x $island_y] {
-        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        via via4 $x $y
-        via via3 $x $y
+    foreach {via_x via_y} [list $bottom_x $bottom_y $top_x $island_y] {
+        rect metal3 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
+        rect metal4 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
+        via via4 $via_x $via_y
+        via via3 $via_x $via_y
     }
     lappend terminals [list $bottom $channel $bottom_x $bottom_y plate]
     lappend terminals [list $top $channel $top_x $island_y plate]

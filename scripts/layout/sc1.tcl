@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] common.tcl]
 if {![info exists bare]} {set bare 0}
 
-# Switch rows from the top of the capacitor array. Each unit is
+# Switch rows above the capacitor array, bottom row first. Each unit is
 # {type w l fingers drain gate source}, a trailing "dummy" marks a leakage
 # dummy, which sits beside its partner and is left out of sc1_bare.
 set switch_rows {
@@ -54,12 +54,13 @@ set switch_rows {
     }
 }
 
-# Capacitor array, 8 x 8 units inside a ring of dummy units. Upper case is the
-# positive half and lower case the negative one, and the lower rows are the
-# upper rows turned through 180 degrees with the halves swapped.
+# Capacitor array, 8 x 8 units inside a ring of dummy units, bottom row first.
+# Upper case is the positive half and lower case the negative one, and the
+# upper four rows are these four turned through 180 degrees with the halves
+# swapped.
 #   I Ci1 (20 per half)  S Cs1 (3)  U load to vdd (3)  D load to vss (3)
 #   C Cc (1)  R Cr (1)  . dummy
-set upper_rows {
+set lower_rows {
     {I i I i I i I i}
     {i I i I i I i I}
     {U d I s S i D u}
@@ -79,8 +80,8 @@ proc swap_case {letter} {
     return [expr {[string is upper $letter] ? [string tolower $letter] : [string toupper $letter]}]
 }
 
-set array_rows $upper_rows
-foreach row [lreverse $upper_rows] {
+set array_rows $lower_rows
+foreach row [lreverse $lower_rows] {
     set turned {}
     foreach letter [lreverse $row] {lappend turned [swap_case $letter]}
     lappend array_rows $turned

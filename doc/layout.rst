@@ -1,0 +1,288 @@
+Layout of the first integrator
+==============================
+
+The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) is drawn by Tcl
+scripts for Magic in ``scripts/layout/``. Every device is an instance of the
+kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
+from a table of rows at the top of the cell's script and wired with plain
+rectangles. ``make layout`` runs Magic in batch and writes
+``build/layout/CELL.gds`` (about 2 CPU seconds for all three), and
+``signoff/int1.toml`` checks the cells with the kit's KLayout deck, Magic and
+netgen, and extracts them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``scripts/layout/common.tcl``
+     - device and capacitor placement, tracks, spines and port labels
+   * - ``scripts/layout/ota1.tcl``
+     - the OTA's rows
+   * - ``scripts/layout/sc1.tcl``
+     - the switch rows and the capacitor array of ``sc1``
+   * - ``scripts/layout/sc1_bare.tcl``
+     - ``sc1.tcl`` with every unit marked ``dummy`` left out
+   * - ``scripts/layout/png.py``
+     - the pictures in ``doc/layout/``
+
+Floorplan and wiring
+--------------------
+
+Devices sit in rows, bottoms aligned, with 1.5 um between neighbours. Each row
+has a channel of horizontal metal3 tracks below it for its gates and another
+above it for drains, sources, guard rings and capacitor plates, one track per
+net. Every terminal reaches its track through a straight metal2 stub, and
+metal4 spines to the right of the rows join the tracks of a net that appears
+in more than one channel. Ports are labelled on their spines in the order of
+the ``.subckt`` line (``vbn`` in ``ota1``, and ``phi2d`` and ``phi2db`` in
+``sc1``, only have a label on a short piece of metal4, because no device uses
+them).
+
+Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
+vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
+and substrate are tied inside every cell. The gate contacts are at the
+bottom of each device, with the fingers joined by the generator's gate bar.
+
+The generators are called with two settings off their defaults, because the
+kit's maximal deck (run by signoff) refuses the defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``set_y_to_guard``
+     - 0.52 um
+     - the pSD around a PMOS gate (pSD.i) and the ptap ring's pSD near an
+       NMOS gate (pSD.j) need 0.3 um
+   * - ``gate_to_polycont``
+     - 0.40 um
+     - on 0.15 um wide devices the gate contact's metal1 and via1 are
+       otherwise too close to the diffusion contacts (M1.b, M2.b, V1.b)
+
+Single-finger devices also get a little extra metal1 on the gate contact,
+and on the diffusion contacts below 0.6 um width, to meet the metal1 minimum
+area.
+
+ota1
+----
+
+The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1, 2
+     - folding sinks, each split into two halves of 8 fingers and crossed
+       (sinkp, sinkn / sinkn, sinkp)
+   * - 3
+     - sense mirror with the mirror dummy beside its output, sink and fold
+       cascodes, each output's PMOS dummy beside its NMOS cascode
+   * - 4
+     - PMOS cascodes with each output's NMOS dummy beside them
+   * - 5
+     - top sources
+   * - 6
+     - tail, in two halves
+   * - 7, 8
+     - input pair and tail sense device, twelve quarter devices of 4 fingers
+
+.. image:: layout/ota1.png
+   :width: 600
+
+The input pair is common-centroid. The two rows read ``inp inn sense sense
+inn inp`` and ``inn inp sense sense inp inn``, so both input devices have
+their centroid at the centre of the array, and the sense device, which copies
+an input device's junctions, sits in the middle columns between them.
+
+sc1 and sc1_bare
+----------------
+
+Cs1, Ci1, the output loads, Cc and Cr form one array of cmim units. The unit
+is 18.2 um square (0.5 pF), and each Cr is a 12.86 um unit centred in a full
+slot. The 8 x 8 inner units are surrounded by a ring of 36 dummy units with
+both plates on vss. The map of the inner units, top row first, with upper
+case for the positive half and lower case for the negative one:
+
+.. code-block:: text
+
+   I i I i I i I i
+   i I i I i I i I
+   U d I s S i D u
+   c D i . s I u R
+   r U i S . I d C
+   U d I s S i D u
+   i I i I i I i I
+   I i I i I i I i
+
+.. list-table::
+   :header-rows: 1
+
+   * - Letter
+     - Capacitor
+     - Plates (top, bottom)
+     - Units per half
+   * - I, i
+     - Ci1
+     - sump, outp / sumn, outn
+     - 20
+   * - S, s
+     - Cs1
+     - topp, platep / topn, platen
+     - 3
+   * - U, u
+     - output load to vdd
+     - outp, vdd / outn, vdd
+     - 3
+   * - D, d
+     - output load to vss
+     - outp, vss / outn, vss
+     - 3
+   * - C, c
+     - Cc
+     - cmc, outp / cmc, outn
+     - 1
+   * - R, r
+     - Cr (12.86 um)
+     - refresh_cmc_p, refresh_out_p / refresh_cmc_n, refresh_out_n
+     - 1
+   * - .
+     - dummy
+     - vss, vss
+     - 2 in all
+
+The upper four rows are the lower four turned through 180 degrees with the
+halves swapped, so each capacitor of the positive half is the mirror image of
+its negative partner through the centre of the array. Cs1 sits at the centre.
+With three Cs1 units per half its centroid cannot fall exactly on the centre,
+so a gradient still moves a1 slightly, by the same amount and in opposite
+directions on the two halves.
+
+Each unit's top plate leaves through a TopMetal1 tab onto a metal5 island
+above its bottom plate, and both plates drop through stacked vias to metal2
+stubs into the channel above the row.
+
+The four switch rows above the array hold, from the bottom, the sampling-plate
+switches, the top-plate and summing-node switches, the reset switches, and
+the CMFB refresh switches, the positive half on the left. Every leakage dummy
+sits directly beside the switch it belongs to. ``sc1_bare`` draws the same
+rows without the dummies, so its switches move closer together but keep
+their order.
+
+.. image:: layout/sc1.png
+   :width: 500
+
+``doc/layout/sc1_bare.png`` shows ``sc1_bare``.
+
+The dummy capacitors are shorted devices, which signoff's LVS drops, so
+``sc1`` matches with 123 devices (62 capacitors and 61 MOS) and ``sc1_bare``
+with 99.
+
+Results
+-------
+
+From ``signoff run signoff/int1.toml`` (extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Wiring capacitance (fF)
+     - DRC
+     - LVS
+   * - ``ota1``
+     - 193.2 x 118.2
+     - 22,835
+     - 1,261
+     - clean
+     - 24 devices, 11 ports
+   * - ``sc1``
+     - 245.2 x 393.6
+     - 96,506
+     - 2,710
+     - clean
+     - 123 devices, 28 ports
+   * - ``sc1_bare``
+     - 245.2 x 387.0
+     - 94,883
+     - 2,560
+     - clean
+     - 99 devices, 28 ports
+
+The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
+nets, which includes the bottom plates of the capacitor array.
+
+The same run gives ota1_gain on the extracted ``ota1`` at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ota1_gain (dB)
+     - 73.1
+     - 74.4
+     - 67.1
+     - 69.0
+
+The bench biases ``ota1`` through the ``bias`` cell, which is not drawn yet
+and comes from its schematic, so signoff holds the row open
+(``int1:spec:ota1_gain`` in ``signoff/pending``).
+
+In ``signoff/ishotdeltasigma.toml`` the three cells carry their ``layout``
+key, so every bench that includes them simulates the extracted netlists. At
+tt, with ``signoff sim signoff/ishotdeltasigma.toml BENCH --corner tt`` for
+the extracted layout and the same command with ``--schematic`` for the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Schematic
+     - Extracted
+   * - ota1_gain (dB)
+     - ``ota1_ac``
+     - 73.13
+     - 73.13
+   * - int1_pm (deg)
+     - ``int1_loop``
+     - 86.58
+     - 86.39
+   * - int1_cm_pm (deg)
+     - ``int1_loop``
+     - 88.14
+     - 87.86
+   * - leak_ratio
+     - ``int1_leak``
+     - 0.070
+     - 0.071
+
+Extraction leaves the OTA's DC gain unchanged and lowers its unity-gain
+frequency from 2.63 to 2.58 MHz. In the integrator loop the extracted
+wiring, chiefly the capacitor array's plates on the OTA outputs, lowers the
+differential unity-gain frequency from 1.82 to 1.39 MHz in phase 1 and from
+1.24 to 0.96 MHz in phase 2, and the phase margins barely move. The
+summing-node minimum at the 1.5 FS DAC step rises from 0.197 to 0.245 V. The
+leakage ratio stays
+far below the row's 10, as the rail-tied dummies of attempt 1 predict
+(``doc/leakage.rst``). Its row is set at ff_hot, where the same commands with
+``--corner ff_hot`` give 0.094 on the schematic and 0.093 extracted.
+
+Checks and faults
+-----------------
+
+``tests/faults/int1_dummy_drain_open.patch`` moves the drain of the NMOS
+output dummy of ``ota1`` onto a net of its own. The ``[[fault]]`` entry in
+``signoff/int1.toml`` expects LVS of ``ota1`` to fail, which it does with the
+dummy's drain missing from ``outp``.

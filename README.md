@@ -56,9 +56,10 @@ the testbenches include.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with
-junction areas and estimated wire loads, run by `signoff`. The run is named
-beside each figure.
+Every figure below comes from the schematic, with junction areas and
+estimated wire loads, run by `signoff`, except for `ota1`, `sc1` and
+`sc1_bare`, which are drawn and simulated from their extracted layout
+(`doc/layout.rst`). The run is named beside each figure.
 
 RESULTS_TABLE
 
@@ -67,19 +68,21 @@ Rows that are not met, and parts of the specification not built yet, are in
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `PDK_ROOT`, Tcl 8.6
-and GNU make, and the sign-off command `signoff`, which is installed on the
-machine and is not part of this project. `signoff` builds nothing. It runs the
-project's testbenches at the locked corners and judges every row of the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), Magic (8.3) for the drawn cells, the IHP
+SG13G2 PDK under `PDK_ROOT`, Tcl 8.6 and GNU make, and the sign-off command
+`signoff`, which is installed on the machine and is not part of this project.
+`signoff` builds nothing. It runs the project's testbenches at the locked
+corners and judges every row of the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | the modulator transient at tt, with its figures |
-| `make test` | the measurement tests, `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | the drawn cells (`ota1`, `sc1`, `sc1_bare`) from their Magic scripts into `build/layout/` |
+| `make test` | the measurement tests, the layouts, `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make blocks` | the clock generator and comparator checks at the four corners (no rows) |
 | `make vt-sweep` | threshold and off current against channel length at tt and ff_hot |
 
@@ -89,4 +92,5 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `doc/design_review.rst`: the design review's findings and the run that covers each
 - `doc/leakage.rst`: the leakage technique and the attempts on the leakage row
+- `doc/layout.rst`: the drawn first integrator, its floorplan, matching and extracted figures
 - `doc/failures/`: one note for each design failure met, with its cause and fix
