@@ -269,15 +269,24 @@ schematic:
      - 0.071
 
 Extraction leaves the OTA's DC gain unchanged and lowers its unity-gain
-frequency from 2.63 to 2.58 MHz. In the integrator loop the extracted
-wiring, chiefly the capacitor array's plates on the OTA outputs, lowers the
+frequency from 2.63 to 2.58 MHz. In the integrator loop it lowers the
 differential unity-gain frequency from 1.82 to 1.39 MHz in phase 1 and from
-1.24 to 0.96 MHz in phase 2, and the phase margins barely move. The
-summing-node minimum at the 1.5 FS DAC step rises from 0.197 to 0.245 V. The
-leakage ratio stays
-far below the row's 10, as the rail-tied dummies of attempt 1 predict
-(``doc/leakage.rst``). Its row is set at ff_hot, where the same commands with
-``--corner ff_hot`` give 0.094 on the schematic and 0.093 extracted.
+1.24 to 0.96 MHz in phase 2, and the phase margins barely move. In the
+extracted ``sc1`` the outputs carry 180 to 190 fF to vss and the summing
+nodes about 115 fF, and the halves couple to each other by 50 to 100 fF
+(outp to outn, outp to sumn, sump to sumn). These nets have tracks side by
+side in most channels of the array, so a later pass should separate them.
+The summing-node minimum at the 1.5 FS DAC step rises from 0.197 to 0.245 V.
+
+The leakage ratio stays far below the row's 10, as the rail-tied dummies of
+attempt 1 predict (``doc/leakage.rst``). Its row is set at ff_hot, where the
+same commands with ``--corner ff_hot`` give 0.094 on the schematic and 0.093
+extracted.
+
+Magic's netlist keeps every finger as a device of its own (166 MOS in the
+extracted ``ota1`` against 24 in the schematic), so benches run longer on the
+layout. ``int1_loop`` took 4.7 CPU minutes at tt extracted against 2.2 on
+the schematic.
 
 Checks and faults
 -----------------
