@@ -10,6 +10,12 @@
 * stop with "timestep too small" at some clock edges, chiefly at ss_hot.
 .option rshunt=1e12
 
+* The latch and delay nodes carry 10 fF or more, so a charge tolerance of
+* 3 fC keeps every decision (the bench counts latch flips) at a third of the
+* time points of chgtol=1e-16 with trtol=1. These lines follow the corner's
+* header and override its options.
+.option chgtol=3e-15 trtol=7
+
 .param u=0.25
 .param tclk={1/150k}
 .param tstart=10u

@@ -61,6 +61,13 @@ xprecharge_drainn drainn strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15
 xoutp_c outp vss cap_cmim w=2.6u l=2.6u
 xoutn_c outn vss cap_cmim w=2.6u l=2.6u
 
+* drain and tail nodes, 10 fF each
+* Without them the modulator transient stopped with "timestep too small"
+* at some decisions. They add about 0.3 ns to a decision.
+xdrainp_c drainp vss cap_cmim w=2.6u l=2.6u
+xdrainn_c drainn vss cap_cmim w=2.6u l=2.6u
+xtail_c tail vss cap_cmim w=2.6u l=2.6u
+
 * decision detectors
 * Skewed towards a low threshold, so only a real decision trips them and
 * the common-mode dip of a slow 1 mV decision does not.

@@ -3,7 +3,7 @@
 .subckt ota1 inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
 
 * tail, 4 uA, twice the vbp diode
-Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=6u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u
+Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=6u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
 * input pair, 2 uA each, W/L = 40 near weak inversion for gm and low Vsg at ss_cold
 * 160 um^2 of gate each for flicker noise, about 1 pF on each summing node
@@ -11,32 +11,32 @@ Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=6u ng=24 ad=9.12p as=9.72p pd=57.12u
 * loads vdd, and the junction current on the tail flows in from the well, where
 * the sense mirror below can take it out. The body effect costs about 35 mV of
 * Vsg and still leaves about 0.2 V across the tail at ss_cold with 0.432 V in.
-Xinp foldn inp tail vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
-Xinn foldp inn tail vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+Xinp foldn inp tail vdd sg13_lv_pmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u
+Xinn foldp inn tail vdd sg13_lv_pmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u
 
 * folding sinks on cmc, 4 uA, four times the vbn diode of the bias cell so cmc = vbn at balance
 * L = 10 um for output resistance and flicker noise (128 um^2 each)
-Xsinkp sinkp cmc vss vss sg13_lv_nmos w=32u l=10u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
-Xsinkn sinkn cmc vss vss sg13_lv_nmos w=32u l=10u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+Xsinkp sinkp cmc vss vss sg13_lv_nmos w=32u l=10u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+Xsinkn sinkn cmc vss vss sg13_lv_nmos w=32u l=10u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 
 * sink cascodes, 4 uA, a quarter of the fold cascode W/L at twice its current
 * They share vbnc with the fold cascodes, and their higher Vgs leaves about
 * 0.2 V across the sinks. A plain two-device NMOS stack does not reach 60 dB
 * at the hot corners, so the sink itself is cascoded.
-Xmidp foldp vbnc sinkp vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-Xmidn foldn vbnc sinkn vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+Xmidp foldp vbnc sinkp vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xmidn foldn vbnc sinkn vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * fold cascodes, 2 uA, wide for weak inversion and low Vdsat at the bottom of the swing
-Xcascnp outp vbnc foldp vss sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-Xcascnn outn vbnc foldn vss sg13_lv_nmos w=16u l=2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+Xcascnp outp vbnc foldp vss sg13_lv_nmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+Xcascnn outn vbnc foldn vss sg13_lv_nmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
-* top sources, 2 uA, same fingers as the vbp diode, L = 6 um for flicker noise
-Xtopp topp vbp vdd vdd sg13_lv_pmos w=24u l=6u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-Xtopn topn vbp vdd vdd sg13_lv_pmos w=24u l=6u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+* top sources, 2 uA, each equal to the vbp diode, L = 6 um for flicker noise
+Xtopp topp vbp vdd vdd sg13_lv_pmos w=24u l=6u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+Xtopn topn vbp vdd vdd sg13_lv_pmos w=24u l=6u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 
 * PMOS cascodes, 2 uA
-Xcascpp outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xcascpn outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xcascpp outp vbpc topp vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xcascpn outn vbpc topn vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * output dummies, minimum width
 * The NMOS dummy sits beside the PMOS cascode drain and sinks the junction
@@ -59,7 +59,7 @@ Xdumpn outn vdd vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=
 * ff_hot it collects about four times the tail's junction current and the
 * mirror divides by four. The pair then runs 2.1 nA over the tail current at
 * ff_hot, against 11 nA over with no sense path.
-Xsense leak vdd leak vdd sg13_lv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+Xsense leak vdd leak vdd sg13_lv_pmos w=80u l=2u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u
 
 * sense mirror, 4:1, minimum devices
 Xmirin1 leak leak vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -3,7 +3,7 @@
 .subckt ota2 inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
 
 * tail, 1 uA, half the vbp diode
-Xtail tail vbp vdd vdd sg13_lv_pmos w=12u l=6u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+Xtail tail vbp vdd vdd sg13_lv_pmos w=12u l=6u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * input pair, 0.5 uA each, the ota1 density in 6 fingers
 * The n-well goes to vdd, not to the tail. The well-to-substrate junction then
@@ -15,8 +15,8 @@ Xinn foldp inn tail vdd sg13_lv_pmos w=10u l=1u ng=6 ad=1.9p as=2.4p pd=12.28u p
 
 * folding sinks on cmc, 1 uA, a copy of the vbn diode of the bias cell so cmc = vbn at balance
 * L = 10 um because NMOS output resistance in this kit is poor at short length
-Xsinkp sinkp cmc vss vss sg13_lv_nmos w=8u l=10u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-Xsinkn sinkn cmc vss vss sg13_lv_nmos w=8u l=10u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+Xsinkp sinkp cmc vss vss sg13_lv_nmos w=8u l=10u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xsinkn sinkn cmc vss vss sg13_lv_nmos w=8u l=10u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * sink cascodes, 1 uA, a quarter of the fold cascode W/L at twice its current
 * They share vbnc with the fold cascodes, and their higher Vgs leaves about
@@ -29,9 +29,9 @@ Xmidn foldn vbnc sinkn vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68
 Xcascnp outp vbnc foldp vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 Xcascnn outn vbnc foldn vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* top sources, 0.5 uA, three fingers of the vbp diode
-Xtopp topp vbp vdd vdd sg13_lv_pmos w=6u l=6u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-Xtopn topn vbp vdd vdd sg13_lv_pmos w=6u l=6u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+* top sources, 0.5 uA, a quarter of the vbp diode
+Xtopp topp vbp vdd vdd sg13_lv_pmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xtopn topn vbp vdd vdd sg13_lv_pmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * PMOS cascodes, 0.5 uA
 Xcascpp outp vbpc topp vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -68,7 +68,7 @@ foreach u $inputs {
     write_deck [file join $folder modulator.sp] $u
     set here [pwd]
     cd $folder
-    set pipe [open "|ngspice -b modulator.sp >& run.log" r]
+    set pipe [open "|ngspice -b -o run.log modulator.sp 2>@1" r]
     cd $here
     lappend runs $u $folder $pipe
 }

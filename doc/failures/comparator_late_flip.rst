@@ -42,8 +42,10 @@ Fix
   comparator without the lock, with chgtol=1e-16, still stopped with
   "timestep too small" 31 ns after a rising edge at 56.7 us. With the lock
   the same run went through.
-- The slave of the enable flip-flop opens on NOR(phi1, phi1_slow), about
-  2 ns after phi1 falls, so the enable and phi1 never overlap at the fall.
+- The enable that the first cut took from a flip-flop clocked by slow
+  copies of phi1 now comes from an SR latch: rst clears it, and it is set
+  by NOR(phi1, rst), so it rises in the first phase 2 after the release of
+  rst. Both latch nodes carry 10 fF, and the strobe is AND(phi1, enable).
 
 The transients that still stopped with "timestep too small" are in
 *Transients stopping with "timestep too small"*.

@@ -54,3 +54,7 @@ gmin=1e-10 also cured one ss_hot case, but it puts 100 pA across every
 junction, which is more than the leakage that the design compensates at tt,
 so it was not kept. The clock generator's slow delay stages are the common
 trigger, and a delay line built from fast stages is the fix to try next.
+
+The clock generator has since been rebuilt from fast stages, and the
+modulator deck runs with options of its own (see *Modulator transient far
+over its CPU budget*). The block and loop benches keep the options above.

@@ -7,41 +7,41 @@ source [file join [file dirname [info script]] common.tcl]
 # centroid of quarter devices with the tail sense device at its centre.
 set rows {
     {
-        {nmos 2 10 8 sinkp cmc vss} {nmos 2 10 8 sinkn cmc vss}
+        {nmos 8 10 2 sinkp cmc vss} {nmos 8 10 2 sinkn cmc vss}
     }
     {
-        {nmos 2 10 8 sinkn cmc vss} {nmos 2 10 8 sinkp cmc vss}
+        {nmos 8 10 2 sinkn cmc vss} {nmos 8 10 2 sinkp cmc vss}
     }
     {
         {nmos 0.15 0.13 1 leak leak vss} {nmos 0.15 0.13 1 leak leak vss}
         {nmos 0.15 0.13 1 leak leak vss} {nmos 0.15 0.13 1 leak leak vss}
         {nmos 0.15 0.13 1 tail leak vss} {gap 1.0} {pmos 0.15 0.14 1 tail vdd vdd}
         {gap 2.0}
-        {nmos 2 2 2 foldp vbnc sinkp} {nmos 2 2 8 outp vbnc foldp} {gap 1.0}
+        {nmos 4 2 1 foldp vbnc sinkp} {nmos 16 2 1 outp vbnc foldp} {gap 1.0}
         {pmos 0.15 0.5 1 outp vdd vdd} {gap 2.0}
         {pmos 0.15 0.5 1 outn vdd vdd} {gap 1.0}
-        {nmos 2 2 8 outn vbnc foldn} {nmos 2 2 2 foldn vbnc sinkn}
+        {nmos 16 2 1 outn vbnc foldn} {nmos 4 2 1 foldn vbnc sinkn}
     }
     {
-        {pmos 2 1 4 outp vbpc topp} {gap 1.0} {nmos 0.15 0.13 1 outp vss vss}
+        {pmos 8 1 1 outp vbpc topp} {gap 1.0} {nmos 0.15 0.13 1 outp vss vss}
         {gap 2.0}
-        {nmos 0.15 0.13 1 outn vss vss} {gap 1.0} {pmos 2 1 4 outn vbpc topn}
+        {nmos 0.15 0.13 1 outn vss vss} {gap 1.0} {pmos 8 1 1 outn vbpc topn}
     }
     {
-        {pmos 2 6 12 topp vbp vdd} {pmos 2 6 12 topn vbp vdd}
+        {pmos 6 6 4 topp vbp vdd} {pmos 6 6 4 topn vbp vdd}
     }
     {
-        {pmos 2 6 12 tail vbp vdd} {pmos 2 6 12 tail vbp vdd}
+        {pmos 6 6 4 tail vbp vdd} {pmos 6 6 4 tail vbp vdd}
     }
     {
-        {pmos 5 2 4 foldn inp tail} {pmos 5 2 4 foldp inn tail}
-        {pmos 5 2 4 leak vdd leak} {pmos 5 2 4 leak vdd leak}
-        {pmos 5 2 4 foldp inn tail} {pmos 5 2 4 foldn inp tail}
+        {pmos 20 2 1 foldn inp tail} {pmos 20 2 1 foldp inn tail}
+        {pmos 20 2 1 leak vdd leak} {pmos 20 2 1 leak vdd leak}
+        {pmos 20 2 1 foldp inn tail} {pmos 20 2 1 foldn inp tail}
     }
     {
-        {pmos 5 2 4 foldp inn tail} {pmos 5 2 4 foldn inp tail}
-        {pmos 5 2 4 leak vdd leak} {pmos 5 2 4 leak vdd leak}
-        {pmos 5 2 4 foldn inp tail} {pmos 5 2 4 foldp inn tail}
+        {pmos 20 2 1 foldp inn tail} {pmos 20 2 1 foldn inp tail}
+        {pmos 20 2 1 leak vdd leak} {pmos 20 2 1 leak vdd leak}
+        {pmos 20 2 1 foldn inp tail} {pmos 20 2 1 foldp inn tail}
     }
 }
 

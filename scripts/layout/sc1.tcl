@@ -7,36 +7,36 @@ if {![info exists bare]} {set bare 0}
 # dummy, which sits beside its partner and is left out of sc1_bare.
 set switch_rows {
     {
-        {pmos 1.3 0.25 1 platep vdd vdd dummy} {nmos 1.5 0.13 1 platep phi1d inp}
-        {pmos 2 0.25 1 platep phi1db inp} {nmos 2.31 0.13 1 platep vss vss dummy}
-        {pmos 0.3 0.25 1 platep dacp_vdd_b vdd} {nmos 0.35 0.13 1 platep vss vss dummy}
-        {nmos 0.15 0.13 1 platep dacp_vss vss} {pmos 0.15 0.25 1 platep vdd vdd dummy}
+        {pmos 0.65 0.25 1 platep vdd platep dummy} {nmos 1.5 0.13 1 platep phi1d inp}
+        {pmos 2 0.25 1 platep phi1db inp} {nmos 1.16 0.13 1 platep vss platep dummy}
+        {pmos 0.3 0.25 1 platep dacp_vdd_b vdd} {nmos 0.17 0.13 1 platep vss platep dummy}
+        {nmos 0.15 0.13 1 platep dacp_vss vss} {pmos 0.15 0.25 1 platep vdd platep dummy}
         {gap 4}
-        {pmos 1.3 0.25 1 platen vdd vdd dummy} {nmos 1.5 0.13 1 platen phi1d inn}
-        {pmos 2 0.25 1 platen phi1db inn} {nmos 2.31 0.13 1 platen vss vss dummy}
-        {pmos 0.3 0.25 1 platen dacn_vdd_b vdd} {nmos 0.35 0.13 1 platen vss vss dummy}
-        {nmos 0.15 0.13 1 platen dacn_vss vss} {pmos 0.15 0.25 1 platen vdd vdd dummy}
+        {pmos 0.65 0.25 1 platen vdd platen dummy} {nmos 1.5 0.13 1 platen phi1d inn}
+        {pmos 2 0.25 1 platen phi1db inn} {nmos 1.16 0.13 1 platen vss platen dummy}
+        {pmos 0.3 0.25 1 platen dacn_vdd_b vdd} {nmos 0.17 0.13 1 platen vss platen dummy}
+        {nmos 0.15 0.13 1 platen dacn_vss vss} {pmos 0.15 0.25 1 platen vdd platen dummy}
     }
     {
-        {pmos 0.86 0.25 1 topp vdd vdd dummy} {nmos 1 0.13 1 topp phi1 vcmi}
-        {pmos 1.3 0.25 1 topp vdd vdd dummy} {nmos 1.5 0.13 1 topp phi2 sump}
-        {pmos 1.3 0.25 1 sump vdd vdd dummy}
-        {pmos 2 0.25 1 topp phi2b sump} {nmos 2.31 0.13 1 topp vss vss dummy}
-        {nmos 2.31 0.13 1 sump vss vss dummy}
+        {pmos 0.43 0.25 1 topp vdd topp dummy} {nmos 1 0.13 1 topp phi1 vcmi}
+        {pmos 0.65 0.25 1 topp vdd topp dummy} {nmos 1.5 0.13 1 topp phi2 sump}
+        {pmos 0.65 0.25 1 sump vdd sump dummy}
+        {pmos 2 0.25 1 topp phi2b sump} {nmos 1.16 0.13 1 topp vss topp dummy}
+        {nmos 1.16 0.13 1 sump vss sump dummy}
         {gap 4}
-        {pmos 0.86 0.25 1 topn vdd vdd dummy} {nmos 1 0.13 1 topn phi1 vcmi}
-        {pmos 1.3 0.25 1 topn vdd vdd dummy} {nmos 1.5 0.13 1 topn phi2 sumn}
-        {pmos 1.3 0.25 1 sumn vdd vdd dummy}
-        {pmos 2 0.25 1 topn phi2b sumn} {nmos 2.31 0.13 1 topn vss vss dummy}
-        {nmos 2.31 0.13 1 sumn vss vss dummy}
+        {pmos 0.43 0.25 1 topn vdd topn dummy} {nmos 1 0.13 1 topn phi1 vcmi}
+        {pmos 0.65 0.25 1 topn vdd topn dummy} {nmos 1.5 0.13 1 topn phi2 sumn}
+        {pmos 0.65 0.25 1 sumn vdd sumn dummy}
+        {pmos 2 0.25 1 topn phi2b sumn} {nmos 1.16 0.13 1 topn vss topn dummy}
+        {nmos 1.16 0.13 1 sumn vss sumn dummy}
     }
     {
-        {pmos 1.73 0.25 1 sump vdd vdd dummy} {nmos 2 0.13 1 sump rst sumn}
-        {pmos 1.73 0.25 1 sumn vdd vdd dummy}
-        {nmos 2.31 0.13 1 sump vss vss dummy} {pmos 2 0.25 1 sump rstb sumn}
-        {nmos 2.31 0.13 1 sumn vss vss dummy}
-        {pmos 0.43 0.25 1 sump vdd vdd dummy} {nmos 0.5 0.13 1 sump rst vcmi}
-        {nmos 0.5 0.13 1 sumn rst vcmi} {pmos 0.43 0.25 1 sumn vdd vdd dummy}
+        {pmos 0.86 0.25 1 sump vdd sump dummy} {nmos 2 0.13 1 sump rst sumn}
+        {pmos 0.86 0.25 1 sumn vdd sumn dummy}
+        {nmos 1.16 0.13 1 sump vss sump dummy} {pmos 2 0.25 1 sump rstb sumn}
+        {nmos 1.16 0.13 1 sumn vss sumn dummy}
+        {pmos 0.21 0.25 1 sump vdd sump dummy} {nmos 0.5 0.13 1 sump rst vcmi}
+        {nmos 0.5 0.13 1 sumn rst vcmi} {pmos 0.21 0.25 1 sumn vdd sumn dummy}
         {gap 4}
         {nmos 2 0.13 1 outp rst outn} {pmos 4 0.25 1 outp rstb outn}
         {nmos 0.5 0.13 1 outp rst vcm} {pmos 1 0.25 1 outp rstb vcm}
