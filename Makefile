@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota1 sc1 sc1_bare
 
-.PHONY: all sim test unit layout signoff pending blocks vt-sweep clean
+.PHONY: all sim test unit layout signoff pending blocks crossings vt-sweep clean
 
 all: sim
 
@@ -48,6 +48,15 @@ blocks:
 	@set -e; for bench in clockgen_check comparator_check; do \
 		for corner in $(CORNERS); do \
 			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; \
+		done; \
+	done
+
+# block benches at the corners outside the specification (no rows, not in CI)
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_fast_passives ff_hot_slow_passives
+crossings: layout
+	@set -e; for bench in ota1_ac int1_loop int2_loop int1_leak clockgen_check comparator_check; do \
+		for corner in $(CROSSINGS); do \
+			$(SIGNOFF) sim signoff/crossings/crossings.toml $$bench --corner $$corner; \
 		done; \
 	done
 

@@ -4,8 +4,10 @@ Design review findings
 The architecture plan was reviewed before any design work by reviewers who had
 only the specification and the plan. Each finding below names its failing
 case, its severity, what the design does about it and the testbench or run
-that covers it. Figures are from the schematic (no layout is drawn yet) and
-name their run.
+that covers it. Findings 11 to 13 were raised when the first cut was
+reviewed. Figures come from ``signoff sim`` of the named bench at each
+corner, with the first integrator from its extracted layout and every other
+block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -23,11 +25,12 @@ name their run.
        and at 125 C channel current swamps the junction current that the
        dummies are ratioed to.
      - serious
-     - Row kept as written. Attempt 1 (rail-tied dummies) is built and
-       recorded in *Leakage on the hold nodes*. The mirrored replica-node
-       compensation and stacked short switches are the next attempts.
+     - Row kept as written. Three attempts are recorded in *Leakage on the
+       hold nodes*: rail-tied dummies, junction-only dummies (now in sc1)
+       and junction-only dummies at other sizes. No passive dummy can raise
+       the ratio above 1, and the mirrored replica that could is not built.
      - int1_leak, nominal and five fixed-seed mismatch samples at ff_hot.
-       FINDING1
+       Attempt 2 (junction-only dummies) reads 0.891 at ff_hot on the extracted sc1 and 0.124 to 2.56 over the five samples, against 10.
    * - 2
      - The leakage bench holds a plate for a whole hold phase, a state that
        lasts only the non-overlap gap in operation, so a model fed from it
@@ -48,7 +51,7 @@ name their run.
        summing switches. Budget: both summing nodes within 0.1 V of the
        rails at \|u - v\| = 1.5.
      - int1_loop transient (two DAC steps at \|u - v\| = 1.5 after reset)
-       prints summing_min_v and summing_max_v. FINDING3
+       prints summing_min_v and summing_max_v. On the extracted sc1 the nodes stay between 0.140 V (ff_hot) and 0.693 V (tt).
    * - 4
      - Phase margin shown in phase 2 only. In phase 1 beta is near 1 and the
        load lighter, so the loop crosses higher.
@@ -56,7 +59,7 @@ name their run.
      - Both loops are broken in both phases with the switched-capacitor
        load, and the lower margin is the figure.
      - int1_loop and int2_loop (Tian probes, both phases, differential and
-       common mode). FINDING4
+       common mode). Extracted first integrator: int1_pm 86.4 to 87.2 deg, int1_cm_pm 85.0 to 88.0 deg. int2_pm 83.2 to 84.2 deg, int2_cm_pm 81.1 to 84.3 deg.
    * - 5
      - The second integrator's DAC path was undefined. A floating Cd2 in
        phase 1 gives a diverging loop whose ones fraction still passes.
@@ -65,7 +68,7 @@ name their run.
        phase 2. Cd2 goes to vcm in phase 1 and to the rails by the bit in
        phase 2.
      - int2_loop transient fits y2[n+1] - y2[n] = c2 y1 - d2 v VDD over
-       eight cycles of bench y1 and bit. FINDING5
+       eight cycles of bench y1 and bit. c2 0.1495 to 0.1499, d2 0.0448 to 0.0449 over the four corners.
    * - 6
      - CI time: twenty modulator transients at an unmeasured cost could
        exceed the CI budget.
@@ -73,7 +76,7 @@ name their run.
      - Budget 4 CPU minutes for one 132-cycle transient, only the bit and
        the supply current saved, planted faults aimed at block benches.
      - CPU time of one transient at each corner, from the CI run, in the
-       README. FINDING6
+       README. About 8 CPU minutes a transient at tt and ss_cold, twice the budget; the measured cost and its causes are in the README and in *Modulator transient far over its CPU budget*.
    * - 7
      - Long channels leak more in this kit (the NMOS threshold falls with
        length), so long switches for low DIBL make leakage worse.
@@ -91,7 +94,7 @@ name their run.
        within 0.5 mV, then runs .ac. The loop decks give the summing nodes
        1 GH inductors to vcmi and set cmc by the same search behind a 1 GH
        inductor. Each deck says which.
-     - ota1_ac, int1_loop, int2_loop. FINDING8
+     - ota1_ac, int1_loop, int2_loop. The search converges at every corner (cmc 0.155 to 0.300 V).
    * - 9
      - rst had no port on the comparator. As a third NAND input it can give
        bit = bitb = 1 and short the DAC rails, and the first decision would
@@ -103,14 +106,14 @@ name their run.
        released while clk is high, so the first counted decision sees
        y2 = +d2.
      - modulator (first counted bit) and comparator_check (reset_ok).
-       FINDING9
+       In the modulator at tt the first counted bit equals that of the loop equations at all five inputs, and comparator_check gives reset_ok = 1 at the four corners.
    * - 10
      - 2 um dummy pairs on the OTA1 outputs at ff_hot add more conductance
        than 66 dB allows.
      - moderate
      - Minimum-width dummies (0.15 um) on the OTA outputs, their lengths set
        for cancellation at ff_hot and their conductance in the gain.
-     - ota1_ac at ff_hot. FINDING10
+     - ota1_ac at ff_hot. 71.9 dB at ff_hot on the extracted ota1.
    * - 11
      - Dummy current in operation. At ff_hot a rail-tied NMOS dummy of
        2.31/0.13 um at Vgs = 0 carries about 20 nA of channel current, and
@@ -123,7 +126,7 @@ name their run.
        The output swing budget is 0.54 +- 0.22 V at ss_cold, VDD/2 +- 0.22 V
        at the other corners.
      - modulator prints ota1_cm_min_v and ota1_cm_max_v over the counted
-       cycles of all five inputs at every corner. FINDING11
+       cycles of all five inputs at every corner. Over the counted cycles of the five inputs: 0.535 to 0.603 V at tt, 0.494 to 0.546 V at ss_cold, 0.430 to 0.542 V at ss_hot, 0.459 to 0.655 V at ff_hot.
    * - 12
      - OTA1 flicker noise. With the first-cut input pair, .noise at the
        ota1_ac operating point gave 16.9 uV rms over 1 to 146.5 Hz at tt and
@@ -134,7 +137,7 @@ name their run.
        tail 48/6 um and top sources 24/6 um, with the bias diodes and ota2
        scaled to match.
      - ota1_ac prints noise_uv (input-referred, 1 to 146.5 Hz) and
-       density_1hz_uv at every corner, with no row. FINDING12
+       density_1hz_uv at every corner, with no row. 7.58 uV rms at tt, 6.75 at ss_cold, 9.27 at ss_hot and 8.60 at ff_hot, extracted ota1 (3.0 to 4.2 uV/sqrt(Hz) at 1 Hz).
    * - 13
      - OTA1 tail sense device. Its source sat on the tail, adding a whole
        input-device diffusion and a channel path there, and at ff_hot it

@@ -77,19 +77,20 @@ The rows, from the bottom:
    * - Row
      - Devices
    * - 1, 2
-     - folding sinks, each split into two halves of 8 fingers and crossed
-       (sinkp, sinkn / sinkn, sinkp)
+     - folding sinks, each split into two halves of two 8 um fingers and
+       crossed (sinkp, sinkn / sinkn, sinkp)
    * - 3
      - sense mirror with the mirror dummy beside its output, sink and fold
        cascodes, each output's PMOS dummy beside its NMOS cascode
    * - 4
      - PMOS cascodes with each output's NMOS dummy beside them
    * - 5
-     - top sources
+     - top sources, four 6 um fingers each
    * - 6
-     - tail, in two halves
+     - tail, in two halves of four 6 um fingers
    * - 7, 8
-     - input pair and tail sense device, twelve quarter devices of 4 fingers
+     - input pair and tail sense device, twelve quarter devices of one 20 um
+       finger each
 
 .. image:: layout/ota1.png
    :width: 600
@@ -169,7 +170,8 @@ stubs into the channel above the row.
 The four switch rows above the array hold, from the bottom, the sampling-plate
 switches, the top-plate and summing-node switches, the reset switches, and
 the CMFB refresh switches, the positive half on the left. Every leakage dummy
-sits directly beside the switch it belongs to. ``sc1_bare`` draws the same
+sits directly beside the switch it belongs to. Both diffusions of a dummy go to the
+node it sits on, so it carries junction current only. ``sc1_bare`` draws the same
 rows without the dummies, so its switches move closer together but keep
 their order.
 
@@ -197,15 +199,15 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - DRC
      - LVS
    * - ``ota1``
-     - 193.2 x 118.2
-     - 22,835
-     - 1,261
+     - 83.3 x 188.2
+     - 15,681
+     - 834
      - clean
      - 24 devices, 11 ports
    * - ``sc1``
-     - 245.2 x 393.6
-     - 96,506
-     - 2,710
+     - 245.2 x 393.0
+     - 96,354
+     - 2,690
      - clean
      - 123 devices, 28 ports
    * - ``sc1_bare``
@@ -216,77 +218,85 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - 99 devices, 28 ports
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
-nets, which includes the bottom plates of the capacitor array.
+nets, which includes the bottom plates of the capacitor array. The same run
+gives ota1_gain on the extracted ``ota1`` from 69.4 dB (ss_hot) to 79.1 dB.
+The bench biases ``ota1`` through the ``bias`` cell, which is not drawn and
+comes from its schematic, so signoff holds the row open
+(``int1:spec:ota1_gain`` in ``signoff/pending``).
 
-The same run gives ota1_gain on the extracted ``ota1`` at every corner:
+What extraction changed
+-----------------------
+
+In ``signoff/ishotdeltasigma.toml`` the three cells carry their ``layout``
+key, so every bench that includes them simulates the extracted netlists. The
+figures below come from ``signoff sim signoff/ishotdeltasigma.toml BENCH
+--corner CORNER`` (extracted) and the same command with ``--schematic``
+(schematic, which has no wire loads in the drawn cells). In each cell the
+schematic figure comes first.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Row (bench)
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
-   * - ota1_gain (dB)
-     - 73.1
-     - 74.4
-     - 67.1
-     - 69.0
+   * - ota1_gain, dB (``ota1_ac``)
+     - 77.13 / 77.13
+     - 79.08 / 79.08
+     - 69.40 / 69.40
+     - 71.91 / 71.92
+   * - int1_pm, deg (``int1_loop``)
+     - 86.60 / 86.57
+     - 87.45 / 87.19
+     - 87.11 / 86.94
+     - 86.35 / 86.37
+   * - int1_cm_pm, deg (``int1_loop``)
+     - 88.12 / 87.88
+     - 86.04 / 84.96
+     - 88.36 / 88.04
+     - 88.09 / 87.92
+   * - summing nodes, V (``int1_loop``)
+     - 0.186-0.742 / 0.231-0.693
+     - 0.177-0.676 / 0.217-0.635
+     - 0.127-0.617 / 0.167-0.579
+     - 0.085-0.736 / 0.140-0.680
+   * - leak_ratio (``int1_leak``)
+     - 0.649 / 0.692
+     - 0.516 / 0.504
+     - 0.620 / 0.626
+     - 0.884 / 0.891
 
-The bench biases ``ota1`` through the ``bias`` cell, which is not drawn yet
-and comes from its schematic, so signoff holds the row open
-(``int1:spec:ota1_gain`` in ``signoff/pending``).
+Extraction leaves the OTA's DC gain unchanged. In the integrator loop it
+lowers the differential unity-gain frequency from 1.79 to 1.39 MHz in phase
+1 and from 1.22 to 0.96 MHz in phase 2 at tt, and the phase margins move by
+less than 1.1 degrees. In the extracted ``sc1`` the outputs carry 180 to
+190 fF to vss and the summing nodes about 115 fF, and the halves couple to
+each other by 50 to 100 fF (outp to outn, outp to sumn, sump to sumn). These
+nets have tracks side by side in most channels of the array, so a later pass
+should separate them. The extra summing-node capacitance divides the DAC
+step, so the summing nodes swing less on the layout. At ff_hot the schematic
+goes 15 mV below the architecture's 0.1 V budget, and the layout stays
+40 mV above it.
 
-In ``signoff/ishotdeltasigma.toml`` the three cells carry their ``layout``
-key, so every bench that includes them simulates the extracted netlists. At
-tt, with ``signoff sim signoff/ishotdeltasigma.toml BENCH --corner tt`` for
-the extracted layout and the same command with ``--schematic`` for the
-schematic:
+The leakage ratio stays far below the row's 10 on both. At ff_hot, over the
+five mismatch samples, it lies between 0.034 and 1.30 on the schematic and
+between 0.124 and 2.56 extracted, where each finger of the layout draws its
+own mismatch.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Bench
-     - Schematic
-     - Extracted
-   * - ota1_gain (dB)
-     - ``ota1_ac``
-     - 73.13
-     - 73.13
-   * - int1_pm (deg)
-     - ``int1_loop``
-     - 86.58
-     - 86.39
-   * - int1_cm_pm (deg)
-     - ``int1_loop``
-     - 88.14
-     - 87.86
-   * - leak_ratio
-     - ``int1_leak``
-     - 0.070
-     - 0.071
-
-Extraction leaves the OTA's DC gain unchanged and lowers its unity-gain
-frequency from 2.63 to 2.58 MHz. In the integrator loop it lowers the
-differential unity-gain frequency from 1.82 to 1.39 MHz in phase 1 and from
-1.24 to 0.96 MHz in phase 2, and the phase margins barely move. In the
-extracted ``sc1`` the outputs carry 180 to 190 fF to vss and the summing
-nodes about 115 fF, and the halves couple to each other by 50 to 100 fF
-(outp to outn, outp to sumn, sump to sumn). These nets have tracks side by
-side in most channels of the array, so a later pass should separate them.
-The summing-node minimum at the 1.5 FS DAC step rises from 0.197 to 0.245 V.
-
-The leakage ratio stays far below the row's 10, as the rail-tied dummies of
-attempt 1 predict (``doc/leakage.rst``). Its row is set at ff_hot, where the
-same commands with ``--corner ff_hot`` give 0.094 on the schematic and 0.093
-extracted.
-
-Magic's netlist keeps every finger as a device of its own (166 MOS in the
-extracted ``ota1`` against 24 in the schematic), so benches run longer on the
-layout. ``int1_loop`` took 4.7 CPU minutes at tt extracted against 2.2 on
-the schematic.
+Magic's netlist keeps every finger as a device of its own, and every device
+costs the same time in a transient. The first drawing of ``ota1`` used 2 um
+fingers throughout and gave 166 MOS devices, which doubled the cost of
+``int1_loop``. The OTA is now drawn with a few wide fingers (52 devices in
+the extracted netlist against 24 in the schematic), and the schematic's
+finger counts follow the drawing. The devices that mirror each other across
+cells keep one finger width per family: 6 um for every device on vbp (the
+bias diode, the top sources and tails of both OTAs, the vbn source) and 8 um
+for every device on vbn or cmc (the bias diode and the sinks of both OTAs).
+With a 24 um top-source finger against a 12 um vbn source, the output
+common mode at cmc = vbn had moved by 12 mV of cmc at ss_cold, enough to pull
+both OTA outputs towards vss during reset.
 
 Checks and faults
 -----------------

@@ -320,7 +320,16 @@ samples of the row.
 
 The ratio rises tenfold over attempt 1 (0.094 at ff_hot, and 0.070 at tt
 from the same day's run of the sc1 of attempt 1), and it sits just below 1,
-where the analysis puts every passive dummy. ATTEMPT2_TRANSIENT
+where the analysis puts every passive dummy.
+
+Attempt 2 is what sc1 now holds. With it, and with the first integrator
+extracted, the modulator bench at tt gives a ones fraction of 0.633 at
++0.25 FS and 22.1 uW, against 0.633 and 22.0 uW for attempt 1 in the first
+cut, with no latch flips at any of the five inputs. In a comparison of our
+own, the counted bits at +0.25 FS equal those of the loop equations for the
+first 44 cycles. After that the sequence takes a different path with the
+same count of ones, which the small coefficient errors of the extracted
+integrator can explain. The model will have to carry them.
 
 Attempt 3: junction dummy size
 ------------------------------
@@ -350,7 +359,11 @@ runs as above).
      - 0.478
 
 At twice the width the five samples at ff_hot give 0.036 to 1.67. The ratio
-falls with size, as predicted. ATTEMPT3_TRANSIENT
+falls with size, as predicted.
+
+A schematic modulator transient at tt with the doubled dummies (a scratch
+run with chgtol=1e-15, before the layout) gave 0.633 and 22.0 uW, no latch
+flips, and the counted bits of the loop equations for all 128 cycles.
 
 What the three attempts show
 ----------------------------

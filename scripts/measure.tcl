@@ -374,6 +374,38 @@ proc measure::integrator_coefficients {y1 bitsign y2 vdd} {
     return [list $c2 $d2]
 }
 
+# Run cost
+
+# Accepted points from the run's rusage lines, CPU seconds from the shell's
+# times (user and system of its children, the second line)
+proc measure::run_cost {folder} {
+    set handle [open [file join $folder run.log] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {Transient timepoints = ([0-9]+)} $text -> points]} {
+        error "$folder/run.log: no rusage lines"
+    }
+    foreach pattern {{Timestep too small} {[Ee]rror}} {
+        if {[regexp $pattern $text]} {
+            error "$folder/run.log: ngspice reports $pattern"
+        }
+    }
+
+    set path [file join $folder cpu.txt]
+    if {![file exists $path]} {
+        error "$path missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set pattern {^([0-9]+)m([0-9.]+)s ([0-9]+)m([0-9.]+)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 1] -> um us sm ss]} {
+        error "$path: unread times line"
+    }
+    set seconds [expr {60 * $um + $us + 60 * $sm + $ss}]
+    return [list $seconds $points]
+}
+
 # Figure output
 
 proc measure::figure {name value} {

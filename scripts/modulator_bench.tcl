@@ -42,23 +42,6 @@ proc write_deck {path u} {
     close $handle
 }
 
-# CPU seconds and accepted points from the run's rusage lines
-proc run_cost {log} {
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]
-        || ![regexp {Transient timepoints = ([0-9]+)} $text -> points]} {
-        error "$log: no rusage lines"
-    }
-    foreach pattern {{Timestep too small} {[Ee]rror}} {
-        if {[regexp $pattern $text]} {
-            error "$log: ngspice reports $pattern"
-        }
-    }
-    return [list $seconds $points]
-}
-
 # start every run, then wait for each
 set runs {}
 foreach u $inputs {
@@ -68,7 +51,8 @@ foreach u $inputs {
     write_deck [file join $folder modulator.sp] $u
     set here [pwd]
     cd $folder
-    set pipe [open "|ngspice -b -o run.log modulator.sp 2>@1" r]
+    # ngspice's rusage gives elapsed time here, so the shell's times gives the CPU
+    set pipe [open [list | bash -c {ngspice -b -o run.log modulator.sp && times > cpu.txt} 2>@1] r]
     cd $here
     lappend runs $u $folder $pipe
 }
@@ -89,7 +73,7 @@ set high -Inf
 set slowest 0
 foreach {u folder pipe} $runs {
     if {[catch {
-        lassign [run_cost [file join $folder run.log]] seconds points
+        lassign [measure::run_cost $folder] seconds points
         set figures [modulator_figures $folder]
     } message]} {
         puts "input $u: $message"

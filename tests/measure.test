@@ -239,6 +239,25 @@ test modulator-10 {OTA1 output common mode over the counted cycles} -body {
     list [near [dict get $figures ota1_cm_min_v] 0.54 1e-4] [near [dict get $figures ota1_cm_max_v] 0.56 1e-4]
 } -result {1 1}
 
+# Run cost
+
+test cost-1 {CPU seconds from the shell's times and points from rusage} -body {
+    lassign [measure::run_cost [file join $cases run_good]] seconds points
+    list [near $seconds 412.0 1e-9] $points
+} -result {1 72440}
+
+test cost-2 {a run that stopped with timestep too small fails} -body {
+    measure::run_cost [file join $cases run_stopped]
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test cost-3 {a times line that is not read fails} -body {
+    measure::run_cost [file join $cases run_garbled_times]
+} -returnCodes error -match glob -result {*unread times line}
+
+test cost-4 {a run without its times file fails} -body {
+    measure::run_cost [file join $cases run_no_times]
+} -returnCodes error -match glob -result {*cpu.txt missing}
+
 # Loop gain
 
 # Tian's quantities for a single loop: a Thevenin source -A v(x) behind Zy

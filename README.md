@@ -56,12 +56,70 @@ the testbenches include.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and
-estimated wire loads, run by `signoff`, except for `ota1`, `sc1` and
-`sc1_bare`, which are drawn and simulated from their extracted layout
-(`doc/layout.rst`). The run is named beside each figure.
+Rows of the specification at the four corners. The first integrator is the
+extracted layout, every other block its schematic. Each figure comes from
+`signoff sim signoff/ishotdeltasigma.toml BENCH --corner CORNER` on the
+committed sources, and the clean-clone CI run gives the same rows.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| ones, +0.25 FS | 0.595 to 0.655 | 0.633 | 0.633 | 0.625 | 0.625 | `modulator` |
+| power (tt) | at most 75 µW | 22.1 | 18.3 | 19.9 | 27.6 | `modulator` |
+| ota1_gain | at least 60 dB | 77.1 | 79.1 | 69.4 | 71.9 | `ota1_ac` |
+| int1_pm | at least 55° | 86.6 | 87.2 | 86.9 | 86.4 | `int1_loop` |
+| int1_cm_pm | at least 55° | 87.9 | 85.0 | 88.0 | 87.9 | `int1_loop` |
+| int2_pm | at least 55° | 83.7 | 84.0 | 84.2 | 83.2 | `int2_loop` |
+| int2_cm_pm | at least 55° | 83.7 | 81.1 | 83.9 | 84.3 | `int2_loop` |
+| leak_ratio (ff_hot) | at least 10 | 0.692 | 0.504 | 0.626 | 0.891, unmet | `int1_leak` |
+| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.124 to 2.56, unmet | `int1_leak`, five samples |
+
+Figures with no row, from the same runs:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ones at -0.5, -0.25, 0, +0.5 FS | 0.258, 0.375, 0.508, 0.750 | 0.258, 0.383, 0.508, 0.750 | 0.258, 0.375, 0.508, 0.750 | 0.258, 0.383, 0.500, 0.750 |
+| latch flips over the five inputs | 0 | 0 | 0 | 0 |
+| OTA1 output common mode, counted cycles, V | 0.535 to 0.603 | 0.494 to 0.546 | 0.430 to 0.542 | 0.459 to 0.655 |
+| OTA1 input noise, 1 to 146.5 Hz, µV rms | 7.58 | 6.75 | 9.27 | 8.60 |
+| OTA1 input noise density at 1 Hz, µV/√Hz | 3.40 | 3.02 | 4.15 | 3.85 |
+| summing nodes at the 1.5 FS DAC step, V | 0.231 to 0.693 | 0.217 to 0.635 | 0.167 to 0.579 | 0.140 to 0.680 |
+| c2, d2 of the second integrator | 0.1499, 0.0449 | 0.1499, 0.0449 | 0.1499, 0.0449 | 0.1495, 0.0448 |
+
+## Cost
+
+The whole-modulator transient runs 132 clock cycles. The `modulator` bench
+starts its five inputs at once, each as its own ngspice process with one
+thread. ngspice's rusage on this machine reports elapsed time only, so the
+bench takes each run's CPU time from the shell's `times` and its time points
+from ngspice's `rusage tranpoints`. The figures below are the mean of the
+five runs of each corner, run one corner at a time with three other
+one-thread benches beside them on an 8-thread machine.
+
+| Corner | Time points per cycle | ms per point | CPU minutes per transient |
+|---|---|---|---|
+| tt | 563 | 6.58 | 8.15 |
+| ss_cold | 561 | 6.49 | 8.01 |
+| ss_hot | 560 | 6.47 | 7.97 |
+| ff_hot | FFHOTPTS | FFHOTMS | FFHOTMIN |
+
+That is about twice the plan's 4 CPU minutes. Each clock edge switches four
+phase nets and the comparator, which take about 300 time points a cycle, and
+the 50 ns step limit gives another 130 in the quiet part of each cycle. A
+longer step limit made latches flip (see *Modulator transient far over its
+CPU budget* among the design failures).
+
+| Bench | Runs in CI | CPU each |
+|---|---|---|
+| `modulator` | 4 corners x 5 inputs | about 8 min a transient |
+| `int1_loop` | 4 corners | 2.2 to 3.0 min |
+| `int2_loop` | 4 corners | 2.6 to 3.5 min |
+| `ota1_ac` | 4 corners, and 4 more for the planted bias fault, and 4 in `int1` | 8 to 14 s |
+| `int1_leak` | 4 corners with 5 mismatch samples each | 9 to 17 s |
+| `vt_length` | 4 corners | about 2 s |
+| `int1` DRC, LVS, extraction, planted layout fault | once | about 1 min |
+
+The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 threads) took
+CIWALL of wall time and CICPU of CPU time.
 
 Rows that are not met, and parts of the specification not built yet, are in
 `signoff/pending`, which `make test` prints.
@@ -80,10 +138,11 @@ everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the modulator transient at tt, with its figures |
+| `make sim` | the five modulator transients at tt, with their figures |
 | `make layout` | the drawn cells (`ota1`, `sc1`, `sc1_bare`) from their Magic scripts into `build/layout/` |
 | `make test` | the measurement tests, the layouts, `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make blocks` | the clock generator and comparator checks at the four corners (no rows) |
+| `make crossings` | each block's shortest benches at four corners outside the specification (no rows, not in CI) |
 | `make vt-sweep` | threshold and off current against channel length at tt and ff_hot |
 
 `make test` is what CI runs (`.ci/run`).
@@ -93,4 +152,5 @@ everything that failed is on the pending list.
 - `doc/design_review.rst`: the design review's findings and the run that covers each
 - `doc/leakage.rst`: the leakage technique and the attempts on the leakage row
 - `doc/layout.rst`: the drawn first integrator, its floorplan, matching and extracted figures
+- `doc/corners.rst`: the block benches at the corner crossings
 - `doc/failures/`: one note for each design failure met, with its cause and fix
