@@ -70,28 +70,28 @@ Results
      - 8.60
    * - ``int1_loop``, phase margin, differential and common mode (deg)
      - at least 55
-     - CROSS_INT1_A
-     - CROSS_INT1_B
-     - CROSS_INT1_C
-     - CROSS_INT1_D
+     - 86.7, 87.8
+     - 86.4, 88.0
+     - 86.5, 87.9
+     - 86.8, 88.0
    * - ``int1_loop``, summing nodes at the 1.5 FS DAC step (V)
      - 0.1 from the rails (budget)
-     - CROSS_SUM_A
-     - CROSS_SUM_B
-     - CROSS_SUM_C
-     - CROSS_SUM_D
+     - 0.260 to 0.789
+     - 0.095 to 0.530, misses
+     - 0.189 to 0.583
+     - 0.076 to 0.636, misses
    * - ``int2_loop``, phase margin, differential and common mode (deg)
      - at least 55
-     - CROSS_INT2_A
-     - CROSS_INT2_B
-     - CROSS_INT2_C
-     - CROSS_INT2_D
+     - 84.1, 83.4
+     - 83.1, 84.3
+     - 83.2, 84.0
+     - 84.1, 84.2
    * - ``int2_loop``, c2 and d2
      - 0.15 and 0.045
-     - CROSS_CD_A
-     - CROSS_CD_B
-     - CROSS_CD_C
-     - CROSS_CD_D
+     - 0.1499, 0.0449
+     - 0.1495, 0.0448
+     - 0.1499, 0.0449
+     - 0.1495, 0.0448
    * - ``int1_leak``, leak_ratio
      - at least 10 (at ff_hot)
      - 0.490
@@ -132,8 +132,19 @@ Results
 Every block works at every crossing, and every transistor row that the
 crossings bear on holds there. The leakage ratio misses its row at the
 crossings as it does at ff_hot, for the reasons in *Leakage on the hold
-nodes*. The fast process at 1.08 V is the hardest case for the OTA gain
-(69.2 dB), because the low supply leaves the least headroom to the cascodes
-while the hot, fast devices have the lowest output resistance. The slow
-process in the heat with best-case passives gives the slowest clock edges
-and the longest decision, both far inside their budgets.
+nodes*.
+
+One budget is missed. At the two fast, hot crossings the first integrator's
+summing nodes dip below the architecture's 0.1 V at the 1.5 FS DAC step, to
+0.095 V at 1.08 V and to 0.076 V with worst-case passives, against 0.140 V
+at ff_hot. An off NMOS switch on the node then has its source 76 mV above
+vss, so it is still off, but the margin that the budget keeps is gone. A
+larger load on the OTA1 outputs or a higher vcmi would restore it; neither is
+built yet, and the case is on the pending list.
+
+The fast process at 1.08 V and the slow process in the heat with best-case
+passives give the lowest OTA gain (69.2 and 69.4 dB), because the hot
+devices have the lowest output resistance and the low supply leaves the least
+headroom to the cascodes. The slow process in the heat with best-case
+passives also gives the slowest clock edges and the longest decision, both
+far inside their budgets.

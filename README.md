@@ -100,7 +100,7 @@ one-thread benches beside them on an 8-thread machine.
 | tt | 563 | 6.58 | 8.15 |
 | ss_cold | 561 | 6.49 | 8.01 |
 | ss_hot | 560 | 6.47 | 7.97 |
-| ff_hot | FFHOTPTS | FFHOTMS | FFHOTMIN |
+| ff_hot | 548 | 6.82 | 8.23 |
 
 That is about twice the plan's 4 CPU minutes. Each clock edge switches four
 phase nets and the comparator, which take about 300 time points a cycle, and
