@@ -73,7 +73,11 @@ committed sources, and the clean-clone CI run gives the same rows.
 | leak_ratio (ff_hot) | at least 10 | 0.692 | 0.504 | 0.626 | 0.891, unmet | `int1_leak` |
 | leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.124 to 2.56, unmet | `int1_leak`, five samples |
 
-Figures with no row, from the same runs:
+Figures with no row. The five fractions, the latch flips and the OTA1 output
+common mode at ss_cold, ss_hot and ff_hot come from design runs of the
+`modulator` bench with all five inputs at every corner (`signoff sim`, the
+sources of this landing but for the input list). CI runs the five inputs at
+tt alone, because all twenty transients took CI over its CPU budget.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -106,11 +110,13 @@ That is about twice the plan's 4 CPU minutes. Each clock edge switches four
 phase nets and the comparator, which take about 300 time points a cycle, and
 the 50 ns step limit gives another 130 in the quiet part of each cycle. A
 longer step limit made latches flip (see *Modulator transient far over its
-CPU budget* among the design failures).
+CPU budget* among the design failures). A clean-clone CI run with all
+twenty transients took 228 CPU minutes, more than a two-core machine can
+give it, so the bench now runs the five inputs at tt only.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| `modulator` | 4 corners x 5 inputs | about 8 min a transient |
+| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners | about 8 min a transient |
 | `int1_loop` | 4 corners | 2.2 to 3.0 min |
 | `int2_loop` | 4 corners | 2.6 to 3.5 min |
 | `ota1_ac` | 4 corners, and 4 more for the planted bias fault, and 4 in `int1` | 8 to 14 s |
