@@ -126,7 +126,9 @@ block from its schematic.
        The output swing budget is 0.54 +- 0.22 V at ss_cold, VDD/2 +- 0.22 V
        at the other corners.
      - modulator prints ota1_cm_min_v and ota1_cm_max_v over the counted
-       cycles of all five inputs at every corner. Over the counted cycles of the five inputs: 0.535 to 0.603 V at tt, 0.494 to 0.546 V at ss_cold, 0.430 to 0.542 V at ss_hot, 0.459 to 0.655 V at ff_hot.
+       cycles (five inputs at tt, +0.25 FS at the other corners). Over the
+       counted cycles of all five inputs, in design runs of the same bench at
+       every corner: 0.535 to 0.603 V at tt, 0.494 to 0.546 V at ss_cold, 0.430 to 0.542 V at ss_hot, 0.459 to 0.655 V at ff_hot.
    * - 12
      - OTA1 flicker noise. With the first-cut input pair, .noise at the
        ota1_ac operating point gave 16.9 uV rms over 1 to 146.5 Hz at tt and
