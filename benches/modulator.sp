@@ -11,8 +11,8 @@
 .option rshunt=1e12
 
 * The latch and delay nodes carry 10 fF or more, so a charge tolerance of
-* 3 fC keeps every decision (the bench counts latch flips) at a third of the
-* time points of chgtol=1e-16 with trtol=1. These lines follow the corner's
+* 3 fC keeps every decision (the bench counts latch flips) at about a quarter
+* of the time points of chgtol=1e-16 with trtol=1. These lines follow the corner's
 * header and override its options.
 .option chgtol=3e-15 trtol=7
 

@@ -63,7 +63,7 @@ xoutn_c outn vss cap_cmim w=2.6u l=2.6u
 
 * drain and tail nodes, 10 fF each
 * Without them the modulator transient stopped with "timestep too small"
-* at some decisions. They add about 0.3 ns to a decision.
+* at some decisions. They add at most 0.2 ns to a decision (comparator_check).
 xdrainp_c drainp vss cap_cmim w=2.6u l=2.6u
 xdrainn_c drainn vss cap_cmim w=2.6u l=2.6u
 xtail_c tail vss cap_cmim w=2.6u l=2.6u

@@ -29,9 +29,3 @@ proc modulator_figures {directory {cycles 128} {window {}}} {
         ota1_cm_min_v $low ota1_cm_max_v $high \
         counted_from_us [expr {$first * 1e6}] counted_to_us [expr {$last * 1e6}]]
 }
-
-if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    foreach {name value} [modulator_figures $env(SIGNOFF_DIR)] {
-        measure::figure $name $value
-    }
-}
