@@ -1,0 +1,110 @@
+// Real-number model of the other-order loop, one update per clock.
+// Signals are fractions of full scale (VDD differential). The defaults are the
+// ideal loop; load() replaces them with figures from the block simulations.
+
+`timescale 1ns/1ps
+
+module modulator_model (
+    input  logic clk,
+    input  logic rst,
+    input  real  u,
+    input  real  noise,
+    output logic bit_out
+);
+
+    // charge per period of the first integrator, against the input and the bit
+    real t0 = 0.0, t1 = 0.15, t2 = 0.0, t3 = 0.0;
+    real d0 = 0.15, d1 = 0.0, d2u = 0.0;
+
+    // second integrator
+    real c2 = 0.15, d2 = 0.045;
+
+    // summing-node error against output, from the OTA DC sweeps
+    localparam int POINTS = 64;
+    real outputs [0:2*POINTS-1];
+    real errors  [0:2*POINTS-1];
+    int  counts  [0:1] = '{0, 0};
+
+    // summing-node leakage charge per period against y1
+    real leak1 = 0.0;
+
+    real y1 = 0.0, y2 = 0.0, v = -1.0;
+
+    // table 0 is OTA1, table 1 OTA2; linear between rows, held beyond the ends
+    function automatic real summing_error(input int which, input real x);
+        int i, low_row, high_row;
+        low_row = which*POINTS;
+        high_row = low_row + counts[which] - 1;
+        if (counts[which] < 2) return 0.0;
+        if (x <= outputs[low_row]) return errors[low_row];
+        if (x >= outputs[high_row]) return errors[high_row];
+        for (i = low_row + 1; i <= high_row; i++)
+            if (x <= outputs[i])
+                return errors[i-1] + (errors[i] - errors[i-1]) * (x - outputs[i-1])
+                       / (outputs[i] - outputs[i-1]);
+        return errors[high_row];
+    endfunction
+
+    function automatic real transfer(input real x, input real bit_sign);
+        return t0 + t1*x + t2*x*x + t3*x*x*x - bit_sign*(d0 + d1*x + d2u*x*x);
+    endfunction
+
+    // One "name value" pair a line; table rows are "gain1 output error".
+    task automatic load(input string path);
+        int file, status, which;
+        string name;
+        real value, other;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
+        while (!$feof(file)) begin
+            status = $fscanf(file, "%s %f", name, value);
+            if (status == -1) break;
+            if (status != 2) $fatal(1, "model parameters: unreadable line in %s", path);
+            case (name)
+                "t0": t0 = value;
+                "t1": t1 = value;
+                "t2": t2 = value;
+                "t3": t3 = value;
+                "d0": d0 = value;
+                "d1": d1 = value;
+                "d2u": d2u = value;
+                "c2": c2 = value;
+                "d2": d2 = value;
+                "leak1": leak1 = value;
+                "gain1", "gain2": begin
+                    which = (name == "gain1") ? 0 : 1;
+                    if ($fscanf(file, "%f", other) != 1)
+                        $fatal(1, "model parameters: short table row in %s", path);
+                    if (counts[which] >= POINTS)
+                        $fatal(1, "model parameters: %s table too long", name);
+                    outputs[which*POINTS + counts[which]] = value;
+                    errors[which*POINTS + counts[which]] = other;
+                    counts[which]++;
+                end
+                default: $fatal(1, "model parameters: unknown name %s in %s", name, path);
+            endcase
+        end
+        $fclose(file);
+    endtask
+
+    // Each rising edge ends a phase 2, which integrated with the bit decided
+    // at the edge before, then the comparator decides on the new y2. During
+    // rst the states are cleared and the bit held at 0, as in the circuit.
+    always @(posedge clk) begin
+        real y1_next, y2_next;
+        if (rst) begin
+            y1 = 0.0;
+            y2 = 0.0;
+            v  = -1.0;
+        end else begin
+            y1_next = y1 + transfer(u + noise, v) - (t1 + d0) * summing_error(0, y1)
+                      + leak1*y1;
+            y2_next = y2 + c2*y1 - d2*v - (c2 + d2) * summing_error(1, y2);
+            y1 = y1_next;
+            y2 = y2_next;
+            v  = (y2 >= 0.0) ? 1.0 : -1.0;
+        end
+        bit_out <= (v > 0.0);
+    end
+
+endmodule
