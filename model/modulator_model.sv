@@ -1,4 +1,4 @@
-// Real-number model of the other-order loop, one update per clock.
+// Real-number model of the second-order loop, one update per clock.
 // Signals are fractions of full scale (VDD differential). The defaults are the
 // ideal loop; load() replaces them with figures from the block simulations.
 
