@@ -19,7 +19,8 @@ module modulator_model (
     // second integrator
     real c2 = 0.15, d2 = 0.045;
 
-    // summing-node error against output, from the OTA DC sweeps
+    // Summing-node error against output, from the OTA DC sweeps. Each
+    // capacitor that switches onto a summing node takes its error along.
     localparam int POINTS = 64;
     real outputs [0:2*POINTS-1];
     real errors  [0:2*POINTS-1];
@@ -97,9 +98,8 @@ module modulator_model (
             y2 = 0.0;
             v  = -1.0;
         end else begin
-            y1_next = y1 + transfer(u + noise, v) - (t1 + d0) * summing_error(0, y1)
-                      + leak1*y1;
-            y2_next = y2 + c2*y1 - d2*v - (c2 + d2) * summing_error(1, y2);
+            y1_next = y1 + transfer(u + noise, v) + d0*summing_error(0, y1) + leak1*y1;
+            y2_next = y2 + c2*y1 - d2*v + (c2 + d2)*summing_error(1, y2);
             y1 = y1_next;
             y2 = y2_next;
             v  = (y2 >= 0.0) ? 1.0 : -1.0;
