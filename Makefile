@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota1 sc1 sc1_bare
 
-.PHONY: all sim test unit layout signoff pending blocks crossings vt-sweep clean
+.PHONY: all sim test unit layout signoff pending blocks crossings vt-sweep plots clean
 
 all: sim
 
@@ -20,6 +20,8 @@ test: unit layout signoff pending
 
 unit:
 	tclsh tests/measure.test
+	tclsh tests/decimator.test
+	python3 -m unittest discover -s tests -p '*_test.py'
 
 # drawn cells, from the Magic scripts
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -63,6 +65,17 @@ crossings: layout
 vt-sweep:
 	$(SIGNOFF) sim $(CONFIG) vt_length --corner tt
 	$(SIGNOFF) sim $(CONFIG) vt_length --corner ff_hot
+
+# datasheet curves from the model at the worst corner (not in CI)
+PLOT_CORNER ?= ss_hot
+MODEL_RUN := build/signoff/ishotdeltasigma.sim.model/spec/model/$(PLOT_CORNER)
+plots:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(PLOT_CORNER)
+	tclsh scripts/sndr_levels.tcl $(MODEL_RUN) doc/plots/sndr_levels_$(PLOT_CORNER).csv
+	python3 scripts/datasheet_plots.py spectrum $(MODEL_RUN)/bits.txt 29 \
+		"Model output spectrum, -6 dBFS at 33.2 Hz, $(PLOT_CORNER)" doc/plots/spectrum_$(PLOT_CORNER).png
+	python3 scripts/datasheet_plots.py levels doc/plots/sndr_levels_$(PLOT_CORNER).csv \
+		"Model SNDR against input level, $(PLOT_CORNER)" doc/plots/sndr_levels_$(PLOT_CORNER).png
 
 clean:
 	rm -rf build

@@ -12,6 +12,10 @@
 * stop with "timestep too small" at some clock edges, chiefly at ss_hot.
 .option rshunt=1e12
 
+* The modulator bench's tolerances: with chgtol=1e-16 and trtol=1 the run took
+* four times the CPU and its fits left twice the residual.
+.option chgtol=3e-15 trtol=7
+
 .param tclk={1/150k}
 .param tstart=10u
 .param trel={tstart + 3.25*tclk}
@@ -28,7 +32,7 @@ Vrst rstsrc 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel + 5n} 0)
 Rrst rstsrc rst 1k
 Crst rst 0 1p
 
-* input and bit sources: Vinp, Vinn, Vbit and Vbitb for 40 cycles after reset
+* input and bit sources: Vinp, Vinn, Vbit and Vbitb for 48 cycles after reset
 .include sequence.sp
 Rinp inpsrc inp 1k
 Rinn innsrc inn 1k
@@ -90,7 +94,7 @@ cw_sum2n sum2n 0 3f
 set num_threads=1
 set wr_singlescale
 save v(clk) v(y1p) v(y1n) v(y2p) v(y2n) v(vdd)
-tran 50n 300.5u
+tran 50n 353.9u
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
 wrdata charge.txt v(clk) y1 y2 v(vdd)

@@ -25,6 +25,11 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 xreference vcm vcmi vdd 0 reference
 Vcmib vcmib 0 {0.4*vdd}
 
+* The servo is held within the rails and the outputs start at vdd/2.
+* Unbounded, it drove cmc far below vss at ss_hot, where the op settled with
+* both outputs at the low rail.
+.nodeset v(out1p)={vdd/2} v(out1n)={vdd/2} v(out2p)={vdd/2} v(out2n)={vdd/2}
+
 * differential input of the OTA copies
 Vunit unit 0 0
 
@@ -35,7 +40,7 @@ Vnoise1 in1n ota1_inp dc 0 ac 1
 xota1 ota1_inp in1p out1p out1n cmc1 vbn vbnc vbp vbpc vdd 0 ota1
 Cload1p out1p 0 3p
 Cload1n out1n 0 3p
-Bcmc1 cmc1 0 v = v(vbn) + 100*((v(out1p) + v(out1n))/2 - v(vdd)/2)
+Bcmc1 cmc1 0 v = max(0, min(v(vdd), v(vbn) + 100*((v(out1p) + v(out1n))/2 - v(vdd)/2)))
 
 * OTA2, open loop, twice the input of OTA1 for its lower gain
 Bin2p in2p 0 v = 0.4*v(vdd) + v(unit)
@@ -43,7 +48,7 @@ Bin2n in2n 0 v = 0.4*v(vdd) - v(unit)
 xota2 in2n in2p out2p out2n cmc2 vbn vbnc vbp vbpc vdd 0 ota2
 Cload2p out2p 0 0.2p
 Cload2n out2n 0 0.2p
-Bcmc2 cmc2 0 v = v(vbn) + 100*((v(out2p) + v(out2n))/2 - v(vdd)/2)
+Bcmc2 cmc2 0 v = max(0, min(v(vdd), v(vbn) + 100*((v(out2p) + v(out2n))/2 - v(vdd)/2)))
 
 * static first integrator: phase levels, DAC controls, input, outputs
 Vphi1 phi1 0 {vdd}
@@ -93,7 +98,7 @@ alter vcmc dc = v(vbn)
 * summing-node error and input current against output, both OTAs
 * A DC sweep starts each point from the one before, where separate ops
 * found a second solution with an output at the rail.
-dc vunit -2m 2m 5u
+dc vunit -5m 5m 10u
 let out1 = v(out1p) - v(out1n)
 let sum1 = v(in1p) - v(ota1_inp)
 let out2 = v(out2p) - v(out2n)

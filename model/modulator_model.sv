@@ -13,11 +13,14 @@ module modulator_model (
 );
 
     // charge per period of the first integrator, against the input and the bit
-    real t0 = 0.0, t1 = 0.15, t2 = 0.0, t3 = 0.0;
-    real d0 = 0.15, d1 = 0.0, d2u = 0.0;
+    real t0 = 0.0, t1 = 0.15, d0 = 0.15, b3 = 0.0;
 
     // second integrator
-    real c2 = 0.15, d2 = 0.045;
+    real c2 = 0.15, d2 = 0.045, offset2 = 0.0;
+
+    // Step against the integrator's own state, per period, from the charge
+    // run: leakage of the operating sequence and switched parasitics.
+    real state1 = 0.0, state2 = 0.0;
 
     // Summing-node error against output, from the OTA DC sweeps. Each
     // capacitor that switches onto a summing node takes its error along.
@@ -25,9 +28,6 @@ module modulator_model (
     real outputs [0:2*POINTS-1];
     real errors  [0:2*POINTS-1];
     int  counts  [0:1] = '{0, 0};
-
-    // summing-node leakage charge per period against y1
-    real leak1 = 0.0;
 
     real y1 = 0.0, y2 = 0.0, v = -1.0;
 
@@ -46,44 +46,47 @@ module modulator_model (
         return errors[high_row];
     endfunction
 
+    // settling bends the charge against the DAC step x - v
     function automatic real transfer(input real x, input real bit_sign);
-        return t0 + t1*x + t2*x*x + t3*x*x*x - bit_sign*(d0 + d1*x + d2u*x*x);
+        return t0 + t1*x - d0*bit_sign + b3*(x - bit_sign)**3;
     endfunction
 
     // One "name value" pair a line; table rows are "gain1 output error".
     task automatic load(input string path);
-        int file, status, which;
-        string name;
+        int file, fields, which;
+        // Icarus reads text into packed vectors only, right-aligned as literals
+        logic [8*128-1:0] line;
+        logic [8*16-1:0] name;
         real value, other;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
-        while (!$feof(file)) begin
-            status = $fscanf(file, "%s %f", name, value);
-            if (status == -1) break;
-            if (status != 2) $fatal(1, "model parameters: unreadable line in %s", path);
+        while ($fgets(line, file) != 0) begin
+            fields = $sscanf(line, "%s %f %f", name, value, other);
+            if (fields <= 0) continue;
             case (name)
                 "t0": t0 = value;
                 "t1": t1 = value;
-                "t2": t2 = value;
-                "t3": t3 = value;
                 "d0": d0 = value;
-                "d1": d1 = value;
-                "d2u": d2u = value;
+                "b3": b3 = value;
                 "c2": c2 = value;
                 "d2": d2 = value;
-                "leak1": leak1 = value;
+                "offset2": offset2 = value;
+                "state1": state1 = value;
+                "state2": state2 = value;
                 "gain1", "gain2": begin
                     which = (name == "gain1") ? 0 : 1;
-                    if ($fscanf(file, "%f", other) != 1)
+                    if (fields != 3)
                         $fatal(1, "model parameters: short table row in %s", path);
                     if (counts[which] >= POINTS)
-                        $fatal(1, "model parameters: %s table too long", name);
+                        $fatal(1, "model parameters: %0s table too long", name);
                     outputs[which*POINTS + counts[which]] = value;
                     errors[which*POINTS + counts[which]] = other;
                     counts[which]++;
                 end
-                default: $fatal(1, "model parameters: unknown name %s in %s", name, path);
+                default: $fatal(1, "model parameters: unknown name %0s in %s", name, path);
             endcase
+            if (name != "gain1" && name != "gain2" && fields != 2)
+                $fatal(1, "model parameters: unreadable line for %0s in %s", name, path);
         end
         $fclose(file);
     endtask
@@ -98,8 +101,8 @@ module modulator_model (
             y2 = 0.0;
             v  = -1.0;
         end else begin
-            y1_next = y1 + transfer(u + noise, v) + d0*summing_error(0, y1) + leak1*y1;
-            y2_next = y2 + c2*y1 - d2*v + (c2 + d2)*summing_error(1, y2);
+            y1_next = y1 + transfer(u + noise, v) + d0*summing_error(0, y1) + state1*y1;
+            y2_next = y2 + offset2 + c2*y1 - d2*v + (c2 + d2)*summing_error(1, y2) + state2*y2;
             y1 = y1_next;
             y2 = y2_next;
             v  = (y2 >= 0.0) ? 1.0 : -1.0;

@@ -12,12 +12,15 @@ namespace eval model_blocks {
     variable ci1 10e-12
     variable cs1 1.5e-12
 
-    # The charge run holds 40 cycles after the one in which rst falls, five
-    # input levels of eight cycles each. benches/model_charge.sp stops at the
-    # end of phase 1 of the cycle after the last.
+    # The charge run holds 48 cycles after the one in which rst falls, each
+    # at one of five input levels drawn by a fixed-seed generator, so that
+    # the state y1 does not follow the input as it would with long runs of
+    # one level. benches/model_charge.sp stops at the end of phase 1 of the
+    # cycle after the last.
     variable first_cycle 3
-    variable cycles 40
-    variable levels {0.25 0.5 -0.25 -0.5 0}
+    variable cycles 48
+    variable levels {-0.5 -0.25 0 0.25 0.5}
+    variable seed 12345
 }
 
 # A deck from a template whose marker line takes the corner's header and netlist
@@ -45,17 +48,20 @@ proc model_blocks::write_deck {template path} {
 }
 
 # Input level and bit of each cycle from first_cycle on. The bit is the ideal
-# loop's for that input, from the same reset state as the circuit.
+# loop's for that input, from the same reset state as the circuit. The levels
+# come from a linear congruential generator, the same on every machine.
 proc model_blocks::plan {} {
     variable cycles
     variable levels
-    set per_level [expr {$cycles / [llength $levels]}]
+    variable seed
+    set state $seed
     set y1 0.0
     set y2 0.0
     set v -1.0
     set plan {}
     for {set n 0} {$n < $cycles} {incr n} {
-        set u [lindex $levels [expr {$n / $per_level}]]
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        set u [lindex $levels [expr {($state >> 16) % [llength $levels]}]]
         if {$n > 0} {
             set v [expr {$y2 >= 0.0 ? 1.0 : -1.0}]
         }
@@ -172,7 +178,8 @@ proc model_blocks::finish_runs {pipes} {
 # Figures
 
 # Summing-node error against output of each OTA, in fractions of full scale,
-# as rows {output error} from -0.55 to 0.55 FS in steps of 0.025. The error
+# as rows {output error} from -0.5 to 0.5 FS in steps of 0.025. In
+# operation y1 stays within +-0.41 FS and y2 within +-0.1 FS. The error
 # at zero output is taken off, because the charge run holds the static offset.
 proc model_blocks::summing_tables {folder vdd} {
     set rows [measure::read_table [file join $folder static gain.txt] 8]
@@ -196,12 +203,12 @@ proc model_blocks::summing_tables {folder vdd} {
                 error "gain.txt: OTA output not monotonic against its input"
             }
         }
-        if {[lindex $xs 0] > -0.55 || [lindex $xs end] < 0.55} {
-            error "gain.txt: OTA output spans [lindex $xs 0] to [lindex $xs end] FS, not +-0.55"
+        if {[lindex $xs 0] > -0.5 || [lindex $xs end] < 0.5} {
+            error [format "gain.txt: OTA output spans %.3f to %.3f FS, not +-0.5" [lindex $xs 0] [lindex $xs end]]
         }
         set zero [measure::value_at $xs $ys 0.0]
         set table {}
-        for {set k -22} {$k <= 22} {incr k} {
+        for {set k -20} {$k <= 20} {incr k} {
             set y [expr {0.025 * $k}]
             lappend table $y [expr {[measure::value_at $xs $ys $y] - $zero}]
         }
@@ -264,7 +271,8 @@ proc model_blocks::leakage {folder vdd} {
         leak_sample_uv [expr {1e6 * $sampled}]]
 }
 
-# Least-squares fit: returns the coefficients and the rms residual.
+# Least-squares fit: returns the coefficients, the rms residual and each
+# coefficient's standard error from the residual.
 proc model_blocks::fit {regressors targets} {
     set coefficients [math::linearalgebra::leastSquaresSVD $regressors $targets]
     set sum 0.0
@@ -275,7 +283,19 @@ proc model_blocks::fit {regressors targets} {
         }
         set sum [expr {$sum + ($target - $model) ** 2}]
     }
-    return [list $coefficients [expr {sqrt($sum / [llength $targets])}]]
+    set count [llength $targets]
+    set unknowns [llength $coefficients]
+    if {$count <= $unknowns} {
+        error "fit: $count samples for $unknowns coefficients"
+    }
+    set normal [math::linearalgebra::matmul [math::linearalgebra::transpose $regressors] $regressors]
+    set inverse [math::linearalgebra::solveGauss $normal [math::linearalgebra::mkIdentity $unknowns]]
+    set variance [expr {$sum / ($count - $unknowns)}]
+    set errors {}
+    for {set i 0} {$i < $unknowns} {incr i} {
+        lappend errors [expr {sqrt($variance * [lindex $inverse $i $i])}]
+    }
+    return [list $coefficients [expr {sqrt($sum / $count)}] $errors]
 }
 
 # Linear interpolation in a table of rows {x y}, held beyond its ends
@@ -291,7 +311,11 @@ proc model_blocks::lookup {table x} {
 }
 
 # States at the end of each phase 1 of the charge run, and the fits of each
-# integrator's step against input, bit and state. The summing-node error of
+# integrator's step against input, bit and state. The first integrator's step
+# is t0 + t1 u - d0 v + b3 (u - v)^3 + state1 y1: its charge is linear in the
+# input and the bit, and settling bends it against the DAC step u - v. Free
+# terms in u^2 and u^3 came out within one standard error of zero here (at
+# ss_hot, -7e-4 +- 7e-4 for u^3), so they would only replay the fit's noise. The summing-node error of
 # each OTA (from the DC sweeps) is taken off each step first, since the model
 # adds it from its own table; what is left in the state terms is leakage and
 # the part of the finite gain that the DC sweep misses.
@@ -320,33 +344,30 @@ proc model_blocks::charge_figures {folder tables} {
     set steps1 {}
     set rows2 {}
     set steps2 {}
-    # A cycle in whose phase 2 the input steps takes the step's charge through
-    # the input's coupling to the summing nodes (about 50 fF in the extracted
-    # sc1), which a slow input never shows, so it is left out of the fits.
+    # An input step in mid phase 2 couples into the summing nodes (about
+    # 50 fF in the extracted sc1), so the fit takes a term in the step as
+    # well. The model leaves it out, since its input moves by far less than
+    # a level from one cycle to the next.
     set plan [plan]
+    lappend plan [lindex $plan end-1] 0
     set n 0
-    foreach {u v} $plan {
+    foreach {u v} [lrange $plan 0 end-2] {
         set a [lindex $y1 $n]
         set b [lindex $y2 $n]
-        set next [lindex $plan [expr {2 * $n + 2}]]
-        if {$next ne "" && $next != $u} {
-            incr n
-            continue
-        }
-        lappend rows1 [list 1.0 $u [expr {$u * $u}] [expr {$u ** 3}] [expr {-$v}] [expr {-$v * $u}] \
-            [expr {-$v * $u * $u}] $a]
+        set step [expr {[lindex $plan [expr {2 * $n + 2}]] - $u}]
+        lappend rows1 [list 1.0 $u [expr {-$v}] [expr {($u - $v) ** 3}] $a $step]
         lappend steps1 [expr {[lindex $y1 [expr {$n + 1}]] - $a - 0.15 * [lookup $table1 $a]}]
-        lappend rows2 [list $a [expr {-$v}] 1.0 $b]
+        lappend rows2 [list $a [expr {-$v}] 1.0 $b $step]
         lappend steps2 [expr {[lindex $y2 [expr {$n + 1}]] - $b - 0.195 * [lookup $table2 $b]}]
         incr n
     }
-    lassign [fit $rows1 $steps1] first residual1
+    lassign [fit $rows1 $steps1] first residual1 errors1
     lassign [fit $rows2 $steps2] second residual2
     set figures {}
-    foreach name {t0 t1 t2 t3 d0 d1 d2u state1} value $first {
-        lappend figures $name $value
+    foreach name {t0 t1 d0 b3 state1 input_step1} value $first error $errors1 {
+        lappend figures $name $value ${name}_error $error
     }
-    foreach name {c2 d2 offset2 state2} value $second {
+    foreach name {c2 d2 offset2 state2 input_step2} value $second {
         lappend figures $name $value
     }
     set low Inf
@@ -363,7 +384,7 @@ proc model_blocks::charge_figures {folder tables} {
 # "gain1 output error".
 proc model_blocks::write_parameters {path figures tables} {
     set lines [list]
-    foreach name {t0 t1 t2 t3 d0 d1 d2u c2 d2 leak1} {
+    foreach name {t0 t1 d0 b3 state1 c2 d2 offset2 state2} {
         lappend lines [format "%s %.9e" $name [dict get $figures $name]]
     }
     foreach name {gain1 gain2} table $tables {

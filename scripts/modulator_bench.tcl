@@ -1,6 +1,8 @@
 # Modulator transients at five DC inputs, each its own ngspice run in its own folder
 
 source [file join [file dirname [info script]] modulator_figures.tcl]
+source [file join [file dirname [info script]] model_blocks.tcl]
+source [file join [file dirname [info script]] model_run.tcl]
 
 # Each transient takes about 8 CPU minutes, twice the plan's 4, so CI runs the
 # five inputs at tt and +0.25 FS alone at the other corners. Twenty transients
@@ -64,6 +66,11 @@ foreach u $inputs {
     lappend runs $u $folder $pipe
 }
 
+# the model's block simulations beside the transients
+set blocks [file join $env(SIGNOFF_DIR) blocks]
+file mkdir $blocks
+set block_runs [model_blocks::start_runs $blocks $env(SIGNOFF_VDD)]
+
 set failed 0
 foreach {u folder pipe} $runs {
     read $pipe
@@ -73,11 +80,30 @@ foreach {u folder pipe} $runs {
     }
 }
 
+# The model without noise at the same inputs, from the same reset state,
+# with the parameters of its own block simulations
+set model_fractions {}
+if {[catch {
+    model_blocks::finish_runs $block_runs
+    set block_figures [model_blocks::figures $blocks $env(SIGNOFF_VDD)]
+    set program [model_run::compile $blocks]
+    foreach u $inputs {
+        set bits [file join $blocks bits_[input_name $u].txt]
+        model_run::simulate $program $bits +params=[file join $blocks parameters.txt] \
+            +samples=128 +offset=$u
+        dict set model_fractions $u [model_run::ones_fraction $bits 128]
+    }
+} message]} {
+    puts "model: $message"
+    set failed 1
+}
+
 # figures of each run
 set flips 0
 set low Inf
 set high -Inf
 set slowest 0
+set worst_error -1
 foreach {u folder pipe} $runs {
     if {[catch {
         lassign [measure::run_cost $folder] seconds points
@@ -93,6 +119,12 @@ foreach {u folder pipe} $runs {
     measure::figure cpu_minutes_$name [expr {$seconds / 60.0}]
     measure::figure points_per_cycle_$name [expr {$points / 132.0}]
     measure::figure ms_per_point_$name [expr {1e3 * $seconds / $points}]
+    if {[dict exists $model_fractions $u]} {
+        set model_fraction [dict get $model_fractions $u]
+        measure::figure model_ones_fraction_$name $model_fraction
+        set error [expr {abs($model_fraction - [dict get $figures ones_fraction])}]
+        set worst_error [expr {max($worst_error, $error)}]
+    }
     if {$u == 0.25} {
         measure::figure ones_fraction [dict get $figures ones_fraction]
         measure::figure analog_power_uw [dict get $figures analog_power_uw]
@@ -109,3 +141,11 @@ measure::figure latch_flips $flips
 measure::figure ota1_cm_min_v $low
 measure::figure ota1_cm_max_v $high
 measure::figure cpu_minutes_max $slowest
+if {$worst_error < 0} {
+    puts "model: no input compared"
+    exit 1
+}
+measure::figure model_ones_error $worst_error
+foreach name {cpu_seconds_static cpu_seconds_charge} {
+    measure::figure model_$name [dict get $block_figures $name]
+}

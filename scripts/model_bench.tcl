@@ -1,0 +1,33 @@
+# Model SNDR at one corner: block simulations, then the loop model with noise and a spectrum
+
+source [file join [file dirname [info script]] model_blocks.tcl]
+source [file join [file dirname [info script]] model_run.tcl]
+
+# 2^17 samples after 1024 settling cycles, a -6 dBFS sine in bin 29 (33.2 Hz)
+set samples 131072
+set settle 1024
+set tone_bin 29
+set amplitude 0.5
+set noise_seed 20261222
+
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+set figures [model_blocks::simulate $folder $vdd]
+
+set noise [model_run::python scripts/noise_sequence.py [file join $folder static noise.txt] $vdd \
+    $env(SIGNOFF_TEMP) [expr {$samples + $settle}] $noise_seed [file join $folder noise_sequence.txt]]
+
+set program [model_run::compile $folder]
+model_run::simulate $program [file join $folder bits.txt] \
+    +params=[file join $folder parameters.txt] +noise=[file join $folder noise_sequence.txt] \
+    +samples=$samples +settle=$settle +amplitude=$amplitude +bin=$tone_bin
+set spectrum [model_run::python scripts/spectrum.py [file join $folder bits.txt] $tone_bin]
+
+foreach {name value} [concat $spectrum $noise] {
+    measure::figure $name $value
+}
+foreach name {t0 t1 d0 b3 b3_error state1 state1_error c2 d2 offset2 state2 residual1 residual2
+              y1_min y1_max leak_charge_fc leak_sample_uv cpu_seconds_static cpu_seconds_charge} {
+    measure::figure $name [dict get $figures $name]
+}
