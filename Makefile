@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ota1 sc1 sc1_bare
+LAYOUTS := ota1 sc1 sc1_bare bias
 
 .PHONY: all sim test unit layout signoff pending blocks crossings vt-sweep clean
 

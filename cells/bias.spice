@@ -35,15 +35,4 @@ Xndiode ndiode vbn vss vss sg13_lv_nmos w=8u l=10u ng=1 ad=2.72p as=2.72p pd=16.
 * vbn decoupling, one 30 um cmim unit, since the CMFB refresh capacitors charge from vbn
 Xdecap vbn vss cap_cmim w=30u l=30u
 
-* wire loads
-Cw_ibias ibias vss 5f
-Cw_vbn vbn vss 10f
-Cw_vbnc vbnc vss 10f
-Cw_vbp vbp vss 10f
-Cw_vbpc vbpc vss 10f
-Cw_vdd vdd vss 10f
-Cw_psink psink vss 1f
-Cw_nsource nsource vss 1f
-Cw_ndiode ndiode vss 1f
-
 .ends bias

@@ -1,12 +1,13 @@
 Layout of the first integrator
 ==============================
 
-The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) is drawn by Tcl
-scripts for Magic in ``scripts/layout/``. Every device is an instance of the
+The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) and the bias
+generator (``bias``) are drawn by Tcl scripts for Magic in
+``scripts/layout/``. Every device is an instance of the
 kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
 from a table of rows at the top of the cell's script and wired with plain
 rectangles. ``make layout`` runs Magic in batch and writes
-``build/layout/CELL.gds`` (about 2 CPU seconds for all three), and
+``build/layout/CELL.gds`` (about 2 CPU seconds for all four), and
 ``signoff/int1.toml`` checks the cells with the kit's KLayout deck, Magic and
 netgen, and extracts them.
 
@@ -23,6 +24,8 @@ netgen, and extracts them.
      - the switch rows and the capacitor array of ``sc1``
    * - ``scripts/layout/sc1_bare.tcl``
      - ``sc1.tcl`` with every unit marked ``dummy`` left out
+   * - ``scripts/layout/bias.tcl``
+     - the rows of ``bias``
    * - ``scripts/layout/png.py``
      - the pictures in ``doc/layout/``
 
@@ -41,7 +44,9 @@ them).
 
 Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
 vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
-and substrate are tied inside every cell. The gate contacts are at the
+and substrate are tied inside every cell. A unit whose entry ends in
+``well NET`` has its ring and n-well on ``NET`` instead (only the level
+device of ``bias`` uses this). The gate contacts are at the
 bottom of each device, with the fingers joined by the generator's gate bar.
 
 The generators are called with two settings off their defaults, because the
@@ -184,6 +189,79 @@ The dummy capacitors are shorted devices, which signoff's LVS drops, so
 ``sc1`` matches with 123 devices (62 capacitors and 61 MOS) and ``sc1_bare``
 with 99.
 
+bias
+----
+
+The bias cell holds the 13 MOS devices of the bias generator and the 30 um
+vbn decoupling unit in four rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1
+     - input diode and vbp sink as half devices of two 2 um fingers
+       (ibias, psink), then the vbpc sink
+   * - 2
+     - the other halves, crossed (psink, ibias), the vbp cascode, the vbpc
+       diode and vbnc source side by side, and the vbnc level device
+   * - 3
+     - vbp diode (four 6 um fingers), vbn source (two 6 um fingers) and the
+       vbn PMOS cascode
+   * - 4
+     - decoupling cmim, vbn diode and its vbnc cascode
+
+.. image:: layout/bias.png
+   :width: 400
+
+The input diode and the vbp sink form a 1:1 mirror, so they are crossed like
+the ota1 sinks, and the vbpc sink uses the same 2 um finger. The vbp diode
+and the vbn source, which is half of it, sit side by side with the 6 um
+finger of the vbp family, and the vbn diode has the 8 um finger of the vbn
+family. The two 0.5 um vbpc devices are neighbours as well.
+
+The level device (``Xnclevel``) has its source and body on vbnc, so its
+entry ends in ``well vbnc`` and it gets an n-well of its own. It is placed
+2.5 um from the vdd well beside it, because NW.b1 needs 1.8 um between wells
+on different nets. ``bias.tcl`` also widens the capacitor slot to 31.2 um
+for the 30 um unit.
+
+The cell is 62.9 x 88.7 um (5,576 um²). Magic extracts 24 MOS fingers and
+the cmim, which LVS matches to the schematic once parallel fingers are
+merged, and 217 fF of wiring capacitance. The schematic's wire-load
+capacitors were removed once the cell was drawn, because the extracted
+netlist now carries them.
+
+With ``bias`` extracted as well, ``signoff sim signoff/ishotdeltasigma.toml
+ota1_ac --corner tt`` and ``signoff sim signoff/ishotdeltasigma.toml
+int1_loop --corner tt`` give the figures below (``bias``, ``ota1`` and
+``sc1`` extracted, the other cells from their schematics). The drawn bias
+cell moves none of them by more than 0.01.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted, ``bias`` from its schematic
+     - Extracted, ``bias`` drawn
+   * - ota1_gain, dB
+     - 77.13
+     - 77.13
+     - 77.13
+   * - int1_pm, deg
+     - 86.60
+     - 86.57
+     - 86.57
+   * - int1_cm_pm, deg
+     - 88.12
+     - 87.88
+     - 87.89
+
+The ``ota1_ac`` run takes 12 CPU seconds and ``int1_loop`` about 3 CPU
+minutes.
+
 Results
 -------
 
@@ -216,19 +294,25 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - 2,560
      - clean
      - 99 devices, 28 ports
+   * - ``bias``
+     - 62.9 x 88.7
+     - 5,576
+     - 217
+     - clean
+     - 13 devices, 7 ports
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
 nets, which includes the bottom plates of the capacitor array. The same run
-gives ota1_gain on the extracted ``ota1`` from 69.4 dB (ss_hot) to 79.1 dB.
-The bench biases ``ota1`` through the ``bias`` cell, which is not drawn and
-comes from its schematic, so signoff holds the row open
-(``int1:spec:ota1_gain`` in ``signoff/pending``).
+gives ota1_gain on the extracted ``ota1`` from 69.4 dB (ss_hot) to 79.1 dB,
+with the bench's ``bias`` cell extracted too.
 
 What extraction changed
 -----------------------
 
-In ``signoff/ishotdeltasigma.toml`` the three cells carry their ``layout``
+In ``signoff/ishotdeltasigma.toml`` the drawn cells carry their ``layout``
 key, so every bench that includes them simulates the extracted netlists. The
+table below was measured before ``bias`` was drawn, with ``bias`` from its
+schematic (the ``bias`` section gives the tt figures with it extracted). The
 figures below come from ``signoff sim signoff/ishotdeltasigma.toml BENCH
 --corner CORNER`` (extracted) and the same command with ``--schematic``
 (schematic, which has no wire loads in the drawn cells). In each cell the

@@ -88,6 +88,15 @@ proc bulk_net {type} {
     return [expr {$type eq "nmos" ? "vss" : "vdd"}]
 }
 
+# body of a unit, from a trailing {well NET} pair if it has one
+proc body_net {unit} {
+    set index [lsearch -exact [lrange $unit 7 end] well]
+    if {$index >= 0} {
+        return [lindex $unit [expr {$index + 8}]]
+    }
+    return [bulk_net [lindex $unit 0]]
+}
+
 # A cmim unit in a slot of the largest unit's size. The top plate leaves
 # through a TopMetal1 tab onto a metal5 island above the bottom plate, and
 # both plates drop to metal3 through stacked vias under the island and under
@@ -151,7 +160,7 @@ proc place_rows {rows {skip_dummies 0}} {
                 continue
             }
             lappend gate_nets $gate
-            lappend column_nets $drain $source [bulk_net $type]
+            lappend column_nets $drain $source [body_net $unit]
         }
         set gate_nets [unique $gate_nets]
         set column_nets [unique $column_nets]
@@ -211,7 +220,7 @@ proc place_rows {rows {skip_dummies 0}} {
             lappend terminals [list $gate $gate_channel \
                 [expr {$origin_x + [dict get $info gate_x]}] \
                 [expr {$origin_y + [dict get $info gate_y]}] gate]
-            lappend terminals [list [bulk_net $type] [expr {2 * $channel + 1}] \
+            lappend terminals [list [body_net $unit] [expr {2 * $channel + 1}] \
                 [expr {$origin_x + $left + $ring_inset}] \
                 [expr {$origin_y + $topedge - $ring_inset}] ring]
             set x [expr {$x + $rightedge - $left + $device_gap}]
