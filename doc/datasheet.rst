@@ -1,0 +1,179 @@
+ishotdeltasigma datasheet
+=========================
+
+ishotdeltasigma is the measurement modulator of an automotive
+microcontroller's precision channel, for a bridge or thermocouple on an
+engine-bay board. It is a second-order, single-bit, discrete-time delta-sigma
+modulator with a sinc3 decimator by 512. It is built in IHP SG13G2 with
+1.2 V sg13_lv devices and clocked at 150 kHz, so the signal band is
+146.5 Hz. Full scale is the supply, differential, because the feedback DAC
+switches between the rails. Hot hold nodes leak, so every pass device and
+every current-carrying device on a high-impedance node has an off-state dummy
+beside it. The input pair's dummy current is mirrored by four into its tail.
+
+Block diagram
+-------------
+
+::
+
+              +--------+     +--------+     +------------+
+   inp, inn --| sc1 +  |--y1-| sc2 +  |--y2-| comparator |--+-- bit --> sinc3 --> data[27:0], valid
+              |  ota1  |     |  ota2  |     +------------+  |           decimator
+              +--------+     +--------+            ^        |
+                 ^  ^           ^  ^               | phi1   |
+                 |  +-----------|--+---- dacdrive -|--------+
+                 |   DAC plates |                  |
+    clk, rst ----+-- clockgen --+------------------+
+    ibias -------- bias ----> vb* to both OTAs
+                   reference -> vcm = VDD/2, vcmi = 0.4 VDD
+
+The loop is a cascade of two delaying integrators with feedback from the bit
+to both: y1 += 0.15 (u - v), y2 += 0.15 y1 - 0.045 v, v = sign y2. The first
+integrator has ten times the second's capacitors (Cs1 = 1.5 pF, Ci1 = 10 pF
+each half).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inp, inn
+     - in
+     - differential input, common mode VDD/2, full scale +-VDD differential
+   * - clk
+     - in
+     - 150 kHz, 50 %, phase 1 while high
+   * - rst
+     - in
+     - reset, active high. Release it while clk is high.
+   * - ibias
+     - in
+     - 2 uA sunk into a diode-connected NMOS, sourced from vdd
+   * - bit
+     - out
+     - bitstream, 1 for a positive decision, stable at the falling edge of clk
+   * - decimator clk
+     - in
+     - the modulator clock, inverted, so that bit is taken where it is stable
+   * - decimator rst_n
+     - in
+     - asynchronous reset, active low
+   * - decimator bit_in
+     - in
+     - the modulator's bit (``bit`` is a keyword of SystemVerilog)
+   * - decimator data[27:0]
+     - out
+     - sinc3 output word, unsigned. Zero ones gives 0, all ones gives 2^27.
+   * - decimator valid
+     - out
+     - high for one clock with each new word, every 512 clocks
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 125 C
+   * - clock
+     - 150 kHz from the system, with real edges
+   * - bias current
+     - 2 uA from the system. Every bias derives from it, so there is no start-up circuit.
+   * - input source
+     - 1 kOhm with 10 pF to ground on each input, as in the testbenches
+
+Every figure is taken at four corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V, 125 C). The slow corners
+take the kit's worst-case resistors and capacitors and ff_hot its best-case
+ones.
+
+Performance
+-----------
+
+Each figure names its source. "Extracted" means that ota1, sc1, sc1_bare and
+bias are simulated from their drawn layouts (capacitance extraction) and the
+other blocks from their schematics. "Model" is the real-number loop model,
+with its terms from block simulations made in the same run (see
+doc/model.rst). Each figure comes from the command in its last column at each
+corner (``signoff sim signoff/ishotdeltasigma.toml BENCH --corner C``).
+
+TABLE_OF_ROWS
+
+Curves
+------
+
+.. figure:: plots/spectrum_ss_hot.png
+
+   Output spectrum of the model at ss_hot, the worst corner, for a -6 dBFS
+   sine at 33.2 Hz (2^17 samples, Blackman-Harris window, ``make plots``).
+
+.. figure:: plots/sndr_levels_ss_hot.png
+
+   Model SNDR against input level at ss_hot (``make plots``; the table is
+   doc/plots/sndr_levels_ss_hot.csv). LEVELS_TEXT
+
+.. figure:: layout/sc1.png
+
+   The drawn first integrator's capacitor array and switches (sc1). Its OTA
+   is in layout/ota1.png and the bias cell in layout/bias.png.
+
+Decimator
+---------
+
+The decimator is a sinc3 filter by 512 in Hogenauer form
+(rtl/sinc3_decimator.sv). Three integrators run at 150 kHz on the bit taken
+as 0 or 1. Every 512th clock, three combs difference the last integrator
+against its value 512 clocks before. The registers are 28 bits wide
+(1 + 3 log2 512) and wrap, which the combs undo. A word is valid after
+three output periods (10.2 ms) from reset. It reads (1 + u) 2^26 for a DC
+input u in fractions of full scale.
+
+DECIMATOR_TEXT
+
+Changes from the published 180 nm SOI design
+--------------------------------------------
+
+The design starts from a second-order discrete-time delta-sigma ADC for
+operation up to 250 C in a 180 nm partially depleted SOI CMOS process
+(journal article, Sections II and IV). It keeps that design's architecture:
+folded-cascode OTAs with dynamic switched-capacitor CMFB, a StrongARM
+comparator with an SR latch, first-stage capacitors ten times the second's,
+dummy-transistor junction-leakage compensation and the input-pair dummy
+mirrored by four. These things changed, for these reasons:
+
+* Bulk junctions leak into wells and substrate, where the buried oxide
+  blocked them. A drain junction here carries current to the substrate or
+  from its well, and at 125 C an off channel leaks four to five orders more
+  than a junction. So a dummy ratioed for junction current cannot cancel the
+  channel current, and a rail-tied dummy cannot cancel a leakage that depends
+  on the held voltage (doc/leakage.rst).
+* The core runs at 1.2 V, not 1.8 V, on the thin-oxide sg13_lv devices. So
+  the OTA output swing, the summing-node excursion at the DAC step and the
+  switch resistance were budgeted at 1.08 V.
+* The top temperature is 125 C, where the kit's models hold, not 250 C.
+* The gate booster is dropped, because 200 mV beyond the rails overstresses
+  thin oxide. Every rail-driven switch must therefore meet the slow corner
+  (ss_cold, 1.08 V). The input and summing switches are transmission gates,
+  and the top plates sit at 0.4 VDD.
+
+Later work
+----------
+
+* A chopped first integrator, to take OTA1's flicker noise (9.3 uV of the
+  11.5 uV in band at ss_hot) out of the band.
+* An on-chip bias with its own start-up, in place of the 2 uA from the
+  system.
+* The leakage rows, which need the mirrored sampling-node compensation
+  (doc/leakage.rst).

@@ -1,0 +1,177 @@
+Loop model
+==========
+
+Equations
+---------
+
+The transistor modulator takes about 8 CPU minutes for 132 clock cycles, so
+the SNDR row, which needs a 2^17-sample record, is read from a real-number
+model of the loop (model/modulator_model.sv). It makes one update per clock.
+Signals are fractions of full scale (VDD differential), and v is +1 for a
+bit of 1::
+
+    y1[n+1] = y1[n] + t0 + t1 u[n] - d0 v[n] + b3 (u[n] - v[n])^3
+              + d0 e1(y1[n]) + s1 y1[n]
+    y2[n+1] = y2[n] + k2 + c2 y1[n] - d2 v[n] + (c2 + d2) e2(y2[n]) + s2 y2[n]
+    v[n+1]  = sign(y2[n+1])
+
+The noise n[n] of the first integrator is added to the input, so u[n] becomes
+u[n] + n[n] in the first line. With the defaults (t1 = d0 = 0.15, c2 = 0.15,
+d2 = 0.045, every other term zero) these are the loop equations of the
+architecture. The model starts from the circuit's reset state, with both
+integrators at zero and the bit held at 0. Its first update after rst
+integrates with v = -1, as the circuit's last reset phase 2 does, so the first
+counted decision sees y2 = +d2.
+
+Where each term comes from
+--------------------------
+
+Every term is measured at the corner, on every run of the ``model`` bench, by
+``scripts/model_blocks.tcl``. The bench simulates the blocks through the
+corner's header and netlist, so ota1, sc1 and bias are their extracted
+layouts and the other blocks their schematics. Nothing is cached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block simulation
+   * - e1(y), e2(y)
+     - DC sweep of each OTA, open loop with its load, output common mode held
+       at vdd/2 by a bench servo (benches/model_static.sp). The summing-node
+       error against the output, in 41 rows from -0.5 to +0.5 FS, with the
+       error at zero output taken off.
+   * - t0, t1, d0, b3, s1
+     - Charge run (benches/model_charge.sp). Both integrators with the real
+       clock generator, DAC drive and comparator load, from a supply ramp and
+       reset, for 48 cycles. The input and the bit come from bench sources.
+       The input takes one of five levels (-0.5 to +0.5 FS) each cycle, drawn
+       by a fixed-seed generator, and the bit follows the ideal loop, so y1
+       and y2 stay in range while the input, the bit and y1 vary apart. The
+       step of y1 in each cycle, less d0 e1(y1), is fitted by least squares.
+   * - c2, d2, k2, s2
+     - The same run, the step of y2, less (c2 + d2) e2(y2).
+   * - n[n]
+     - .noise of OTA1 at zero output, 1 Hz to 100 MHz, plus kT/C of Cs1
+       (scripts/noise_sequence.py). See Noise below.
+
+The charge fit has one more term, the step of the input in mid phase 2 times
+a coefficient. The bench steps the input there, and about 50 fF of
+extracted coupling from the input to the summing nodes carries it in. A
+slow input never shows it, so the model leaves it out. The fit also prints
+the standard error of each term.
+
+The leakage of the operating sequence reaches the model through the charge
+run, which holds every switch, dummy and hold node of the circuit at its
+corner's temperature. The static deck also measures both leakage terms of
+the operating states on their own, as a check. These are the charge that
+reaches the summing nodes over one period with y1 held at +0.5 FS
+(leak_charge_fc), and the error of the voltage sampled on Cs1 at the end of
+phase 1 with the input at 0.5 FS (leak_sample_uv). At ff_hot they are
+-0.017 fC and -3.6 µV, which is 1.1e-6 and 2.7e-6 of full scale.
+
+Noise
+-----
+
+ngspice's devices are silent in a transient, so every noise figure here is an
+estimate from .noise plus kT/C, not a measurement of the clocked circuit.
+The sequence that the model replays has three parts:
+
+* OTA1's input-referred density from .noise, below fs/2, shaped from a
+  fixed-seed Gaussian sequence. Flicker counts from 1 Hz, and nothing below
+  1 Hz is added.
+* OTA1's density above fs/2, passed by the phase 2 loop (feedback factor
+  0.85, |T|^2 = (bA)^2 / (1 + (bA)^2)) and folded into the band as white noise.
+* kT/C of Cs1, 4kT/Cs1 per sample, white.
+
+The bench prints the in-band rms of each part beside the SNDR.
+
+Spectrum
+--------
+
+``scripts/spectrum.py`` reads the bits as +-1. It applies a 4-term
+Blackman-Harris window to 2^17 samples, which follow 1024 settling cycles.
+The tone is at bin 29 (33.2 Hz) with an amplitude of 0.5 FS (-6 dBFS). The
+tone takes bins 25 to 33 and DC takes bins 0 to 4. The noise is every other
+bin up to bin 128 (146.5 Hz). ``tests/spectrum_test.py`` checks it against
+sines with known noise, a tone off a bin, a wrong tone bin and garbled or
+missing bits.
+
+Results
+-------
+
+Figures are from the model, with its terms from the block simulations of the
+same run (``signoff sim signoff/ishotdeltasigma.toml model --corner C``).
+ota1 and sc1 were extracted, and the other blocks were schematics, bias among
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - SNDR, -6 dBFS (dB)
+     - 91.0
+     - 93.9
+     - 88.6
+     - 89.9
+   * - kT/C in band (µV rms)
+     - 4.65
+     - 4.10
+     - 5.35
+     - 5.35
+   * - OTA1 in band, flicker and thermal (µV rms)
+     - 8.40
+     - 7.45
+     - 10.17
+     - 9.56
+   * - total noise in band (µV rms)
+     - 9.59
+     - 8.50
+     - 11.49
+     - 10.96
+   * - t1, d0
+     - 0.1516, 0.1516
+     - 0.1515, 0.1515
+     - 0.1514, 0.1514
+     - 0.1516, 0.1517
+   * - b3
+     - 2.6e-5 +- 0.5e-5
+     - 6.0e-6 +- 3.2e-6
+     - -4.3e-5 +- 6.9e-5
+     - 3.1e-5 +- 6.6e-5
+   * - s1 (per period)
+     - 8.1e-4
+     - 7.4e-4
+     - 9.7e-4
+     - 1.05e-3
+   * - c2, d2
+     - 0.1499, 0.0449
+     - 0.1500, 0.0449
+     - 0.1499, 0.0449
+     - 0.1496, 0.0448
+   * - fit residual of y1 (FS)
+     - 7.7e-6
+     - 5.3e-6
+     - 1.1e-4
+     - 1.1e-4
+
+SNDR is set by noise at every corner. The worst corner is ss_hot, where
+OTA1's flicker (9.3 µV in band) is the largest part.
+
+The first integrator's step grows with its own state, s1 = 7e-4 to 1e-3 of
+y1 per period, which puts the integrator's pole at about 1.001 instead of
+below 1. The OTA's finite gain (e1) and the summing-node leakage pull the
+other way, by less than 1e-4. The extracted sc1 couples its halves by 50 to
+100 fF (see doc/layout.rst), which is the likely cause. It is not
+established, and the term is taken as measured. Its effect on the
+in-band noise is small, because the pole sits well inside the band edge
+(6e-3 rad).
+
+At the hot corners the fit leaves 1.1e-4 FS per cycle, ten times more than
+at tt. This is what limits how well the charge run resolves the
+nonlinearity. See *Free polynomial fit of the charge run* among the design
+failures.
