@@ -21,6 +21,7 @@ test: unit layout signoff pending
 unit:
 	tclsh tests/measure.test
 	tclsh tests/decimator.test
+	tclsh tests/decimator_flow.test
 	python3 -m unittest discover -s tests -p '*_test.py'
 
 # drawn cells, from the Magic scripts
