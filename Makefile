@@ -22,6 +22,7 @@ unit:
 	tclsh tests/measure.test
 	tclsh tests/decimator.test
 	tclsh tests/decimator_flow.test
+	tclsh tests/model.test
 	python3 -m unittest discover -s tests -p '*_test.py'
 
 # drawn cells, from the Magic scripts

@@ -36,13 +36,15 @@ block from its schematic.
        lasts only the non-overlap gap in operation, so a model fed from it
        would add an error the circuit lacks and miss the real ones.
      - serious
-     - The row bench stays as the specification defines it. The model will
-       take its leakage from the operating sequence (summing-node charge per
-       period at 0.5 FS, sampled-voltage error at the end of phase 1). The
-       reset equalises the halves, so no off switch joins a summing node to
-       an output.
-     - Not built yet: the model and its block simulations are on the
-       pending list.
+     - The row bench stays as the specification defines it. The model
+       takes its leakage from the operating sequence, through a charge run of
+       both integrators in operation (see *Loop model*). The reset
+       equalises the halves, so no off switch joins a summing node to an
+       output.
+     - model bench, static block deck. It prints the summing-node charge per
+       period at y1 = 0.5 FS (leak_charge_fc) and the sampled-voltage error
+       at 0.5 FS (leak_sample_uv). At ff_hot these are -0.017 fC and
+       -3.6 uV, 1.1e-6 and 2.7e-6 of full scale.
    * - 3
      - At +0.5 FS with v = -1 the DAC plate steps by 0.81 V and the summing
        node would jump below vss, turning on every off NMOS on it.
@@ -52,6 +54,9 @@ block from its schematic.
        rails at \|u - v\| = 1.5.
      - int1_loop transient (two DAC steps at \|u - v\| = 1.5 after reset)
        prints summing_min_v and summing_max_v. On the extracted sc1 the nodes stay between 0.140 V (ff_hot) and 0.693 V (tt).
+       The model bench's charge run takes the step of y1 against both the
+       input and the bit, with a cubic term in the DAC step u - v (b3, at
+       most 4.3e-5 over the corners).
    * - 4
      - Phase margin shown in phase 2 only. In phase 1 beta is near 1 and the
        load lighter, so the loop crosses higher.
@@ -69,6 +74,10 @@ block from its schematic.
        phase 2.
      - int2_loop transient fits y2[n+1] - y2[n] = c2 y1 - d2 v VDD over
        eight cycles of bench y1 and bit. c2 0.1495 to 0.1499, d2 0.0448 to 0.0449 over the four corners.
+       model_agreement compares the model with the transistors (largest
+       difference in ones 0.0078 at tt over the five inputs), and sndr
+       holds the model with its fitted c2 and d2. The planted fault
+       sc2_cd2_half_area (Cd2 at half its area) takes sndr to -6.5 dB at tt.
    * - 6
      - CI time: twenty modulator transients at an unmeasured cost could
        exceed the CI budget.

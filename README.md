@@ -136,8 +136,14 @@ Rows that are not met, and parts of the specification not built yet, are in
 ## Tools
 
 The project needs ngspice (45), Magic (8.3) for the drawn cells, the IHP
-SG13G2 PDK under `PDK_ROOT`, Tcl 8.6 and GNU make, and the sign-off command
+SG13G2 PDK under `PDK_ROOT`, Tcl 8.6 with tcllib, GNU make, Icarus Verilog
+(13) for the model and the decimator, Yosys with its built-in slang reader and
+OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` for the decimator's
+flow, Python 3 with numpy and scipy for the spectra, and the sign-off command
 `signoff`, which is installed on the machine and is not part of this project.
+numpy comes with the machine image. `.ci/run` installs scipy 1.16.3 from the
+Python registry into the `python3` that the scripts run. `make plots` also
+needs matplotlib (3.10.3 was used), which CI does not install.
 `signoff` builds nothing. It runs the project's testbenches at the locked
 corners and judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -148,16 +154,19 @@ everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | the five modulator transients at tt, with their figures |
-| `make layout` | the drawn cells (`ota1`, `sc1`, `sc1_bare`) from their Magic scripts into `build/layout/` |
+| `make layout` | the drawn cells (`bias`, `ota1`, `sc1`, `sc1_bare`) from their Magic scripts into `build/layout/` |
 | `make test` | the measurement tests, the layouts, `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make blocks` | the clock generator and comparator checks at the four corners (no rows) |
 | `make crossings` | each block's shortest benches at four corners outside the specification (no rows, not in CI) |
 | `make vt-sweep` | threshold and off current against channel length at tt and ff_hot |
+| `make plots` | the model bench at ss_hot, SNDR against input level, and the datasheet's curves in `doc/plots/` (not in CI) |
 
 `make test` is what CI runs (`.ci/run`).
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, for a designer who integrates the block
+- `doc/model.rst`: the loop model, where each of its terms comes from, and its figures
 - `doc/design_review.rst`: the design review's findings and the run that covers each
 - `doc/leakage.rst`: the leakage technique and the attempts on the leakage row
 - `doc/layout.rst`: the drawn first integrator, its floorplan, matching and extracted figures
