@@ -122,7 +122,10 @@ Curves
 .. figure:: plots/sndr_levels_ss_hot.png
 
    Model SNDR against input level at ss_hot (``make plots``; the table is
-   doc/plots/sndr_levels_ss_hot.csv). LEVELS_TEXT
+   doc/plots/sndr_levels_ss_hot.csv). The peak is 88.7 dB at
+   -6 dBFS. SNDR stays above 80 dB from about -17 dBFS (by interpolation) to
+   -1 dBFS, falls to 63 dB at 0 dBFS where the loop overloads, and runs
+   1 dB per dB below -20 dBFS (17.0 dB at -80 dBFS).
 
 .. figure:: layout/sc1.png
 
@@ -140,7 +143,15 @@ against its value 512 clocks before. The registers are 28 bits wide
 three output periods (10.2 ms) from reset. It reads (1 + u) 2^26 for a DC
 input u in fractions of full scale.
 
-DECIMATOR_TEXT
+The decimator's bench (``decimator``) feeds the model's bitstream into the
+RTL in Icarus and compares each word with a direct sum of the bits over the
+1534-tap sinc3 kernel. A second testbench drives every input to unknown before
+and during reset and counts unknown outputs after it. The RTL goes through
+the kit's stock OpenROAD flow for sg13g2_stdcell (``decimator_flow``,
+flow/config.mk). It is timed at the slow and the fast Liberty corner, each
+alone, with a 5 % derate. Hold sets the slack at this clock rate, not setup.
+
+DECIMATOR_TABLE
 
 Changes from the published 180 nm SOI design
 --------------------------------------------
