@@ -27,6 +27,7 @@ set spectrum [model_run::python scripts/spectrum.py [file join $folder bits.txt]
 foreach {name value} [concat $spectrum $noise] {
     measure::figure $name $value
 }
+puts "note: the noise_* figures are estimates from .noise plus kT/C, since the devices are silent in a transient"
 foreach name {t0 t1 d0 b3 b3_error state1 state1_error c2 d2 offset2 state2 residual1 residual2
               y1_min y1_max leak_charge_fc leak_sample_uv cpu_seconds_static cpu_seconds_charge} {
     measure::figure $name [dict get $figures $name]
