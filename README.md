@@ -54,6 +54,18 @@ the testbenches include.
 | ibias | in | 2 µA into a diode-connected NMOS |
 | bit | out | 1 for a positive decision, stable at the falling edge of clk |
 
+`bias`, `ota1`, `sc1` and `sc1_bare` are drawn in Magic by the scripts in
+`scripts/layout/`, and every row that uses them runs on their extracted
+netlists.
+
+The real-number loop model is `model/modulator_model.sv`, with its testbench
+`model/model_tb.sv`. Its terms come from block simulations at each corner
+(`scripts/model_blocks.tcl`, decks `benches/model_static.sp` and
+`benches/model_charge.sp`), as `doc/model.rst` describes. The sinc3
+decimator by 512 is `rtl/sinc3_decimator.sv`. Its testbenches are
+`benches/decimator_tb.sv` and `benches/decimator_reset_tb.sv`, and its
+OpenROAD flow set-up is in `flow/`.
+
 ## Results
 
 Rows of the specification at the four corners. The first integrator is the
