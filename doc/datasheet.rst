@@ -106,10 +106,125 @@ Each figure names its source. "Extracted" means that ota1, sc1, sc1_bare and
 bias are simulated from their drawn layouts (capacitance extraction) and the
 other blocks from their schematics. "Model" is the real-number loop model,
 with its terms from block simulations made in the same run (see
-doc/model.rst). Each figure comes from the command in its last column at each
-corner (``signoff sim signoff/ishotdeltasigma.toml BENCH --corner C``).
+doc/model.rst). ``signoff sim signoff/ishotdeltasigma.toml BENCH --corner C``
+with the bench in the last column gives each figure at its corner.
 
-TABLE_OF_ROWS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+     - Bench
+   * - Ones over 128 cycles at +0.25 FS
+     - 0.595 to 0.655
+     - 0.633
+     - 0.633
+     - 0.625
+     - 0.625
+     - extracted
+     - ``modulator``
+   * - Analog power (uW)
+     - 75 at most, at tt
+     - 22.1
+     - 18.3
+     - 19.9
+     - 27.6
+     - extracted
+     - ``modulator``
+   * - OTA1 DC gain (dB)
+     - 60 at least
+     - 77.1
+     - 79.1
+     - 69.4
+     - 71.9
+     - extracted
+     - ``ota1_ac``
+   * - First integrator phase margin (deg)
+     - 55 at least
+     - 86.6
+     - 87.2
+     - 86.9
+     - 86.4
+     - extracted
+     - ``int1_loop``
+   * - First integrator CM phase margin (deg)
+     - 55 at least
+     - 87.9
+     - 85.0
+     - 88.0
+     - 87.9
+     - extracted
+     - ``int1_loop``
+   * - Second integrator phase margin (deg)
+     - 55 at least
+     - 83.7
+     - 84.0
+     - 84.2
+     - 83.2
+     - extracted
+     - ``int2_loop``
+   * - Second integrator CM phase margin (deg)
+     - 55 at least
+     - 83.7
+     - 81.1
+     - 83.9
+     - 84.3
+     - extracted
+     - ``int2_loop``
+   * - Leakage ratio, 0.5 FS held
+     - 10 at least, at ff_hot
+     - 
+     - 
+     - 
+     - 0.891, unmet
+     - extracted
+     - ``int1_leak``
+   * - Leakage ratio, five mismatch samples
+     - 10 at least, at ff_hot
+     - 
+     - 
+     - 
+     - 0.124 to 2.56, unmet
+     - extracted
+     - ``int1_leak``
+   * - SNDR, -6 dBFS, 146.5 Hz (dB)
+     - 80 at least (88 stretch)
+     - 91.2
+     - 93.8
+     - 88.5
+     - 89.9
+     - model
+     - ``model``
+   * - In-band noise, estimate from .noise and kT/C (uV rms)
+     - 
+     - 9.59
+     - 8.50
+     - 11.49
+     - 10.96
+     - model
+     - ``model``
+   * - Ones, model against transistors (largest difference)
+     - 0.03 at most
+     - 0.0078
+     - 0
+     - 0
+     - 0
+     - model and extracted
+     - ``modulator``
+
+These figures are from the clean-clone CI run of commit e4052a7. At ss_cold,
+ss_hot and ff_hot that run compares the model with the transistors at
++0.25 FS alone. Design runs of the same bench with all five DC inputs
+(-0.5 to +0.5 FS) also read 0 there. The leakage rows are not met. The
+passive dummies cannot bring the ratio above 1, and the mirrored
+compensation that could is later work (doc/leakage.rst). The summing nodes
+of the first integrator dip to 0.095 V at the fast, hot, low-supply crossing,
+against the 0.1 V budget (doc/corners.rst).
 
 Curves
 ------
@@ -151,7 +266,32 @@ the kit's stock OpenROAD flow for sg13g2_stdcell (``decimator_flow``,
 flow/config.mk). It is timed at the slow and the fast Liberty corner, each
 alone, with a 5 % derate. Hold sets the slack at this clock rate, not setup.
 
-DECIMATOR_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Words that differ from the direct sum
+     - 0
+     - 0 of 509
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+   * - Worst slack, slow corner, 5 % derate (ns)
+     - 0 at least
+     - 0.364 (hold; setup 3328)
+   * - Worst slack, fast corner, 5 % derate (ns)
+     - 0 at least
+     - 0.112 (hold; setup 3331)
+   * - Cells, area
+     -
+     - 1978, 29,831 um2
+
+These are from the same CI run (``decimator`` and ``decimator_flow``).
 
 Changes from the published 180 nm SOI design
 --------------------------------------------

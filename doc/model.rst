@@ -81,7 +81,7 @@ The sequence that the model replays has three parts:
   fixed-seed Gaussian sequence. Flicker counts from 1 Hz, and nothing below
   1 Hz is added.
 * OTA1's density above fs/2, passed by the phase 2 loop (feedback factor
-  0.85, |T|^2 = (bA)^2 / (1 + (bA)^2)) and folded into the band as white noise.
+  0.85, ``|T|^2 = (bA)^2 / (1 + (bA)^2)``) and folded into the band as white noise.
 * kT/C of Cs1, 4kT/Cs1 per sample, white.
 
 The bench prints the in-band rms of each part beside the SNDR.
@@ -100,10 +100,11 @@ missing bits.
 Results
 -------
 
-Figures are from the model, with its terms from the block simulations of the
-same run (``signoff sim signoff/ishotdeltasigma.toml model --corner C``).
-ota1 and sc1 were extracted, and the other blocks were schematics, bias among
-them.
+The figures come from the model, with its terms from the block simulations of
+the same run. They were printed by the ``model`` bench in the clean-clone CI
+run of commit e4052a7, with ota1, sc1 and bias extracted and the other blocks
+as schematics. ``signoff sim signoff/ishotdeltasigma.toml model --corner C``
+prints the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -114,21 +115,26 @@ them.
      - ss_hot
      - ff_hot
    * - SNDR, -6 dBFS (dB)
-     - 91.0
-     - 93.9
-     - 88.6
+     - 91.2
+     - 93.8
+     - 88.5
      - 89.9
-   * - kT/C in band (µV rms)
+   * - kT/C in band (uV rms)
      - 4.65
      - 4.10
      - 5.35
      - 5.35
-   * - OTA1 in band, flicker and thermal (µV rms)
+   * - OTA1 in band, flicker and thermal (uV rms)
      - 8.40
      - 7.45
      - 10.17
      - 9.56
-   * - total noise in band (µV rms)
+   * - of which folded thermal (uV rms)
+     - 3.56
+     - 3.12
+     - 4.12
+     - 4.12
+   * - total noise in band (uV rms)
      - 9.59
      - 8.50
      - 11.49
@@ -140,13 +146,13 @@ them.
      - 0.1516, 0.1517
    * - b3
      - 2.6e-5 +- 0.5e-5
-     - 6.0e-6 +- 3.2e-6
+     - 6.9e-6 +- 3.5e-6
      - -4.3e-5 +- 6.9e-5
      - 3.1e-5 +- 6.6e-5
    * - s1 (per period)
      - 8.1e-4
-     - 7.4e-4
-     - 9.7e-4
+     - 7.5e-4
+     - 9.6e-4
      - 1.05e-3
    * - c2, d2
      - 0.1499, 0.0449
@@ -155,9 +161,28 @@ them.
      - 0.1496, 0.0448
    * - fit residual of y1 (FS)
      - 7.7e-6
-     - 5.3e-6
+     - 5.6e-6
      - 1.1e-4
      - 1.1e-4
+   * - summing-node leakage charge at 0.5 FS (fC per period)
+     - 0.0002
+     - 0.0001
+     - -0.013
+     - -0.017
+   * - sampled-voltage error at 0.5 FS (uV)
+     - -0.06
+     - -0.01
+     - -0.17
+     - -3.59
+
+Model against transistors, the ``modulator`` bench: the model without noise,
+with the terms of its own block simulations, gives the same fraction of ones
+over 128 cycles as the transistors at -0.5, 0, +0.25 and +0.5 FS at tt. At
+-0.25 FS it gives 0.383 against 0.375, one bit in 128 (model_ones_error
+0.0078, CI run of e4052a7). CI runs +0.25 FS alone at the other corners,
+where the error is 0. Design runs of the same bench with all five inputs
+(``signoff sim``, sources of commit 3c3a9d5 with the input list widened in a scratch
+copy) give 0 at ss_cold, ss_hot and ff_hot.
 
 SNDR is set by noise at every corner. The worst corner is ss_hot, where
 OTA1's flicker (9.3 µV in band) is the largest part.

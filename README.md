@@ -68,28 +68,46 @@ OpenROAD flow set-up is in `flow/`.
 
 ## Results
 
-Rows of the specification at the four corners. The first integrator is the
-extracted layout, every other block its schematic. Each figure comes from
-`signoff sim signoff/ishotdeltasigma.toml BENCH --corner CORNER` on the
-committed sources, and the clean-clone CI run gives the same rows.
+Rows of the specification at the four corners, from the clean-clone CI run
+of commit e4052a7 (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
+`bias`, `ota1`, `sc1` and `sc1_bare` are their extracted layouts and every
+other block is its schematic. `signoff sim signoff/ishotdeltasigma.toml BENCH
+--corner CORNER` gives the same figures. The source column says whether a
+figure comes from the transistors or from the model.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| ones, +0.25 FS | 0.595 to 0.655 | 0.633 | 0.633 | 0.625 | 0.625 | `modulator` |
-| power (tt) | at most 75 µW | 22.1 | 18.3 | 19.9 | 27.6 | `modulator` |
-| ota1_gain | at least 60 dB | 77.1 | 79.1 | 69.4 | 71.9 | `ota1_ac` |
-| int1_pm | at least 55° | 86.6 | 87.2 | 86.9 | 86.4 | `int1_loop` |
-| int1_cm_pm | at least 55° | 87.9 | 85.0 | 88.0 | 87.9 | `int1_loop` |
-| int2_pm | at least 55° | 83.7 | 84.0 | 84.2 | 83.2 | `int2_loop` |
-| int2_cm_pm | at least 55° | 83.7 | 81.1 | 83.9 | 84.3 | `int2_loop` |
-| leak_ratio (ff_hot) | at least 10 | 0.692 | 0.504 | 0.626 | 0.891, unmet | `int1_leak` |
-| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.124 to 2.56, unmet | `int1_leak`, five samples |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| ones, +0.25 FS | 0.595 to 0.655 | 0.633 | 0.633 | 0.625 | 0.625 | transistors | `modulator` |
+| power (tt) | at most 75 µW | 22.1 | 18.3 | 19.9 | 27.6 | transistors | `modulator` |
+| ota1_gain | at least 60 dB | 77.1 | 79.1 | 69.4 | 71.9 | transistors | `ota1_ac` |
+| int1_pm | at least 55° | 86.6 | 87.2 | 86.9 | 86.4 | transistors | `int1_loop` |
+| int1_cm_pm | at least 55° | 87.9 | 85.0 | 88.0 | 87.9 | transistors | `int1_loop` |
+| int2_pm | at least 55° | 83.7 | 84.0 | 84.2 | 83.2 | transistors | `int2_loop` |
+| int2_cm_pm | at least 55° | 83.7 | 81.1 | 83.9 | 84.3 | transistors | `int2_loop` |
+| leak_ratio (ff_hot) | at least 10 | | | | 0.891, unmet | transistors | `int1_leak` |
+| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.124 to 2.56, unmet | transistors | `int1_leak`, five samples |
+| sndr, -6 dBFS | at least 80 dB | 91.2 | 93.8 | 88.5 | 89.9 | model | `model` |
+| sndr_stretch | at least 88 dB (stretch) | 91.2 | 93.8 | 88.5 | 89.9 | model | `model` |
+| model_agreement | at most 0.03 | 0.0078 | 0 | 0 | 0 | model and transistors | `modulator` |
+| decimator_bench | 0 failures | 0 of 509 words | | | | RTL and model | `decimator` |
+| decimator_reset | 0 unknown outputs | 0 | | | | RTL | `decimator` |
+| flow_violations | 0 | 0 | | | | routed decimator | `decimator_flow` |
+| slack_slow | at least 0 ns | 0.364 (hold) | | | | routed decimator | `decimator_flow` |
+| slack_fast | at least 0 ns | 0.112 (hold) | | | | routed decimator | `decimator_flow` |
 
-Figures with no row. The five fractions, the latch flips and the OTA1 output
-common mode at ss_cold, ss_hot and ff_hot come from design runs of the
-`modulator` bench with all five inputs at every corner (`signoff sim`, the
-sources of this landing but for the input list). CI runs the five inputs at
-tt alone, because all twenty transients took CI over its CPU budget.
+At tt, model_agreement covers all five inputs. At the other corners CI
+runs +0.25 FS alone, so it compares one input there. Design runs with all
+five inputs read 0 at ss_cold, ss_hot and ff_hot (see below). The
+decimator's setup slack is 3328 ns at the slow corner and 3331 ns at the
+fast one. Routed, the decimator has 1978 cells in 29,831 µm².
+
+Figures with no row. The five fractions, the latch flips, the model's
+fractions and the OTA1 output common mode at ss_cold, ss_hot and ff_hot come
+from design runs of the `modulator` bench with all five inputs at every
+corner (`signoff sim`, the sources of commit 3c3a9d5 but for the input
+list). CI runs the five inputs at tt alone, because all twenty transients
+took CI over its CPU budget. The model's noise figures are estimates from
+.noise plus kT/C (`model` bench, CI run of e4052a7).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -100,6 +118,8 @@ tt alone, because all twenty transients took CI over its CPU budget.
 | OTA1 input noise density at 1 Hz, µV/√Hz | 3.40 | 3.02 | 4.15 | 3.85 |
 | summing nodes at the 1.5 FS DAC step, V | 0.231 to 0.693 | 0.217 to 0.635 | 0.167 to 0.579 | 0.140 to 0.680 |
 | c2, d2 of the second integrator | 0.1499, 0.0449 | 0.1499, 0.0449 | 0.1499, 0.0449 | 0.1495, 0.0448 |
+| model's ones at the same five inputs, no noise | 0.258, 0.383, 0.508, 0.633, 0.750 | 0.258, 0.383, 0.508, 0.633, 0.750 | 0.258, 0.375, 0.508, 0.625, 0.750 | 0.258, 0.383, 0.500, 0.625, 0.750 |
+| model noise in band: kT/C, OTA1, total, µV rms | 4.65, 8.40, 9.59 | 4.10, 7.45, 8.50 | 5.35, 10.17, 11.49 | 5.35, 9.56, 10.96 |
 
 ## Cost
 
@@ -128,19 +148,24 @@ give it, so the bench now runs the five inputs at tt only.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners | about 8 min a transient |
+| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners, each corner with the model's block simulations | about 8 min a transient run alone, 10.2 to 10.7 in CI; block simulations 3 to 4.5 min |
+| `model` | 4 corners, and 4 more for the planted Cd2 fault | static deck 11 to 19 s, charge run 2.9 min alone and 4.1 to 4.5 in CI, model and spectrum about 10 s |
 | `int1_loop` | 4 corners | 2.2 to 3.0 min |
 | `int2_loop` | 4 corners | 2.6 to 3.5 min |
 | `ota1_ac` | 4 corners, and 4 more for the planted bias fault, and 4 in `int1` | 8 to 14 s |
 | `int1_leak` | 4 corners with 5 mismatch samples each | 9 to 17 s |
-| `vt_length` | 4 corners | about 2 s |
+| `decimator` | once, and once more for the planted comb fault | 7 to 10 s |
+| `decimator_flow` | once | 6.6 min (4 min of wall time, two threads) |
 | `int1` DRC, LVS, extraction, planted layout fault | once | about 1 min |
 
-The whole CI run (`.ci/run` on a clean clone of the commit that brought the
-input list above, empty HOME, 8 threads, timed with `/usr/bin/time -v`) took
-11 min 40 s of wall time and 87.8 CPU minutes, of which the eight modulator
-transients took 7.8 to 8.2 CPU minutes each. The same run with all twenty
-transients had taken 29 min and 228 CPU minutes.
+The whole CI run (`.ci/run` on a clean clone of commit e4052a7, empty HOME,
+8 threads, timed with `/usr/bin/time -v`) took 29 min 21 s of wall time and
+177.2 CPU minutes (176.3 user, 0.9 system). In that run the eight modulator
+transients took 10.2 to 10.7 CPU minutes each, against about 8 when fewer
+runs share the machine. Halved for two cores, that is about 89 minutes,
+within the 120 that CI allows but not far within it. The CPU comes from
+the transients (85 minutes), the model's charge runs (12 of them, 50
+minutes) and the loop benches (22 minutes).
 
 Rows that are not met, and parts of the specification not built yet, are in
 `signoff/pending`, which `make test` prints.
