@@ -77,7 +77,8 @@ block from its schematic.
        model_agreement compares the model with the transistors (largest
        difference in ones 0.0078 at tt over the five inputs), and sndr
        holds the model with its fitted c2 and d2. The planted fault
-       sc2_cd2_half_area (Cd2 at half its area) takes sndr to -6.5 dB at tt.
+       sc2_cd2_half_area (Cd2 at half its area) takes sndr to -10.8 to
+       -5.9 dB over the four corners (CI run of e4052a7).
    * - 6
      - CI time: twenty modulator transients at an unmeasured cost could
        exceed the CI budget.

@@ -17,8 +17,8 @@ Cause
 
 The fit replayed its own noise as distortion. Each step carries an error of
 about 1e-5 FS at tt and 1e-4 FS at ss_hot from the simulation, and with long
-runs of one level, y1 followed the input. The large |y1| cycles were the
-|u| = 0.5 cycles. With the level drawn anew each cycle, the ss_hot fit gives
+runs of one level, y1 followed the input. The cycles of large y1 were the
+cycles at u = +-0.5. With the level drawn anew each cycle, the ss_hot fit gives
 -7.3e-4 +- 7.2e-4 for the u^3 term, which is zero within one standard error,
 and the other free terms are no better resolved.
 

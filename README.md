@@ -121,6 +121,16 @@ took CI over its CPU budget. The model's noise figures are estimates from
 | model's ones at the same five inputs, no noise | 0.258, 0.383, 0.508, 0.633, 0.750 | 0.258, 0.383, 0.508, 0.633, 0.750 | 0.258, 0.375, 0.508, 0.625, 0.750 | 0.258, 0.383, 0.500, 0.625, 0.750 |
 | model noise in band: kT/C, OTA1, total, µV rms | 4.65, 8.40, 9.59 | 4.10, 7.45, 8.50 | 5.35, 10.17, 11.49 | 5.35, 9.56, 10.96 |
 
+Planted faults, each a patch in `tests/faults/` that `signoff` applies to a
+copy (CI run of e4052a7):
+
+| Patch | What it does | Caught by |
+|---|---|---|
+| `bias_vbpc_diode_inverted` | the vbpc diode of `bias` drawn and netlisted with W and L exchanged | `ota1_gain`, 55.8 dB at ss_hot |
+| `int1_dummy_drain_open` | an ota1 output dummy's drain left off outp in the layout | `lvs:ota1` in `int1` |
+| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area | `sndr`, -10.8 to -5.9 dB |
+| `decimator_comb_wrong_delay` | the second comb subtracts the first comb's delay register | `decimator_bench`, 509 of 509 words |
+
 ## Cost
 
 The whole-modulator transient runs 132 clock cycles. The `modulator` bench
