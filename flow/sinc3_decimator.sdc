@@ -8,9 +8,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The comparator's latch changes the bit just after the rising edge of clk and
-# holds it past the falling edge, and rst_n is released while clk is high. We
-# give both inputs half a period and no minimum delay.
+# The decimator runs on the modulator clock inverted, so the comparator's bit
+# changes half a period after this clock's rising edge and holds until the
+# next one. We give bit_in and rst_n half a period and no minimum delay.
 set_input_delay -clock clk -max 3333.35 [get_ports {bit_in rst_n}]
 set_input_delay -clock clk -min 0 [get_ports {bit_in rst_n}]
 set_output_delay -clock clk -max 1333.3 [all_outputs]
