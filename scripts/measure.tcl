@@ -379,18 +379,31 @@ proc measure::integrator_coefficients {y1 bitsign y2 vdd} {
 # Accepted points from the run's rusage lines, CPU seconds from the shell's
 # times (user and system of its children, the second line)
 proc measure::run_cost {folder} {
-    set handle [open [file join $folder run.log] r]
-    set text [read $handle]
-    close $handle
+    set text [log_text $folder]
     if {![regexp {Transient timepoints = ([0-9]+)} $text -> points]} {
         error "$folder/run.log: no rusage lines"
     }
+    return [list [cpu_seconds $folder] $points]
+}
+
+# A run's ngspice log, refused where ngspice reports an error or a stop
+proc measure::log_text {folder} {
+    set path [file join $folder run.log]
+    if {![file exists $path]} {
+        error "$path missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
     foreach pattern {{Timestep too small} {[Ee]rror}} {
         if {[regexp $pattern $text]} {
-            error "$folder/run.log: ngspice reports $pattern"
+            error "$path: ngspice reports $pattern"
         }
     }
+    return $text
+}
 
+proc measure::cpu_seconds {folder} {
     set path [file join $folder cpu.txt]
     if {![file exists $path]} {
         error "$path missing"
@@ -402,8 +415,7 @@ proc measure::run_cost {folder} {
     if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 1] -> um us sm ss]} {
         error "$path: unread times line"
     }
-    set seconds [expr {60 * $um + $us + 60 * $sm + $ss}]
-    return [list $seconds $points]
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
 }
 
 # Figure output

@@ -137,22 +137,6 @@ proc model_blocks::finish {pipe what} {
     }
 }
 
-# CPU seconds of a finished run, from the shell's times
-proc model_blocks::cpu_seconds {folder} {
-    set path [file join $folder cpu.txt]
-    if {![file exists $path]} {
-        error "$path missing"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set pattern {^([0-9]+)m([0-9.]+)s ([0-9]+)m([0-9.]+)s$}
-    if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 1] -> um us sm ss]} {
-        error "$path: unread times line"
-    }
-    return [expr {60 * $um + $us + 60 * $sm + $ss}]
-}
-
 # Writes both decks in folder/static and folder/charge and starts them.
 proc model_blocks::start_runs {folder vdd} {
     set pipes {}
@@ -172,6 +156,13 @@ proc model_blocks::start_runs {folder vdd} {
 proc model_blocks::finish_runs {pipes} {
     foreach {name pipe} $pipes {
         finish $pipe "model_$name"
+    }
+}
+
+# The logs of both runs, which must hold no ngspice error
+proc model_blocks::check_logs {folder} {
+    foreach name {static charge} {
+        measure::log_text [file join $folder $name]
     }
 }
 
@@ -404,12 +395,13 @@ proc model_blocks::simulate {folder vdd} {
 }
 
 proc model_blocks::figures {folder vdd} {
+    check_logs $folder
     set tables [summing_tables $folder $vdd]
     set figures [leakage $folder $vdd]
     lappend figures {*}[charge_figures $folder $tables]
     write_parameters [file join $folder parameters.txt] $figures $tables
     foreach name {static charge} {
-        dict set figures cpu_seconds_$name [cpu_seconds [file join $folder $name]]
+        dict set figures cpu_seconds_$name [measure::cpu_seconds [file join $folder $name]]
     }
     return $figures
 }

@@ -1,4 +1,4 @@
-# Modulator transients at five DC inputs, each its own ngspice run in its own folder
+# Modulator transients at five DC inputs, each its own ngspice run in its own folder, and the model at the same inputs
 
 source [file join [file dirname [info script]] modulator_figures.tcl]
 source [file join [file dirname [info script]] model_blocks.tcl]
@@ -58,12 +58,7 @@ foreach u $inputs {
     file delete -force $folder
     file mkdir $folder
     write_deck [file join $folder modulator.sp] $u
-    set here [pwd]
-    cd $folder
-    # ngspice's rusage gives elapsed time here, so the shell's times gives the CPU
-    set pipe [open [list | bash -c {ngspice -b -o run.log modulator.sp && times > cpu.txt} 2>@1] r]
-    cd $here
-    lappend runs $u $folder $pipe
+    lappend runs $u $folder [model_blocks::start $folder modulator.sp]
 }
 
 # the model's block simulations beside the transients

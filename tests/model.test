@@ -79,6 +79,14 @@ test leakage-missing {a missing file fails} -body {
     model_blocks::leakage [file join $scratch nowhere] 1.0
 } -returnCodes error -match glob -result {missing*}
 
+test logs-error {an ngspice error in a block run fails its figures} -body {
+    model_blocks::check_logs [file join $cases model_log_error]
+} -returnCodes error -match glob -result {*static/run.log: ngspice reports*}
+
+test logs-missing {a block run without a log fails} -body {
+    model_blocks::check_logs [file join $scratch nowhere]
+} -returnCodes error -match glob -result {*run.log missing}
+
 # Fits
 
 test fit-exact {known coefficients come back, in both orders of size} -body {
