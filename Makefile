@@ -8,21 +8,30 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota1 sc1 sc1_bare bias
 
-.PHONY: all sim test unit layout signoff pending blocks crossings vt-sweep plots clean
+.PHONY: all sim test python-packages unit layout signoff pending blocks crossings vt-sweep plots clean
 
 all: sim
 
 # modulator at the typical corner
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
-test: unit layout signoff pending
+test: python-packages unit layout signoff pending
 
-unit:
+# scipy for the spectra, pinned, into the python3 that the scripts run
+# (numpy comes with the machine image)
+SCIPY_VERSION := 1.16.3
+python-packages:
+	@python3 -c "import scipy, sys; sys.exit(scipy.__version__ != '$(SCIPY_VERSION)')" 2>/dev/null || \
+		python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore scipy==$(SCIPY_VERSION)
+	@python3 -c "import numpy, scipy"
+
+unit: python-packages
 	tclsh tests/measure.test
 	tclsh tests/decimator.test
 	tclsh tests/decimator_flow.test
 	tclsh tests/model.test
+	tclsh tests/twin_loop.test
 	python3 -m unittest discover -s tests -p '*_test.py'
 
 # drawn cells, from the Magic scripts
@@ -48,7 +57,7 @@ pending:
 	@cat signoff/pending
 
 # block checks with no row of their own
-blocks:
+blocks: layout
 	@set -e; for bench in clockgen_check comparator_check; do \
 		for corner in $(CORNERS); do \
 			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; \
@@ -64,14 +73,14 @@ crossings: layout
 		done; \
 	done
 
-vt-sweep:
+vt-sweep: layout
 	$(SIGNOFF) sim $(CONFIG) vt_length --corner tt
 	$(SIGNOFF) sim $(CONFIG) vt_length --corner ff_hot
 
 # datasheet curves from the model at the worst corner (not in CI)
 PLOT_CORNER ?= ss_hot
 MODEL_RUN := build/signoff/ishotdeltasigma.sim.model/spec/model/$(PLOT_CORNER)
-plots:
+plots: python-packages layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(PLOT_CORNER)
 	tclsh scripts/sndr_levels.tcl $(MODEL_RUN) doc/plots/sndr_levels_$(PLOT_CORNER).csv
 	python3 scripts/datasheet_plots.py spectrum $(MODEL_RUN)/bits.txt 29 \

@@ -22,7 +22,7 @@ Ibias vdd ibias 2u
 Rbias vdd ibias 100meg
 Cbias ibias 0 2p
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-xreference vcm vcmi vdd 0 reference
+xreference vcm vcmi vlift vdd 0 reference
 
 * loop copy: static phases, phase 1 levels until the control block sets each phase
 Vphi1 phi1 0 {vdd}
@@ -46,7 +46,7 @@ Rinp insrc inp 1k
 Rinn insrc inn 1k
 
 * loop copy: first integrator with its probes
-xsc1 inp inn platep platen sump sumn y1p y1n cmc vbn vcm vcmi
+xsc1 inp inn platep platen sump sumn y1p y1n cmc vbn vcm vcmi vlift
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + dacp_vdd_b dacp_vss dacn_vdd_b dacn_vss rst rstb vdd 0 sc1
 xota1 ota_inp ota_inn y1p y1n ota_cmc vbn vbnc vbp vbpc vdd 0 ota1
@@ -60,6 +60,11 @@ Lsump ota_inn vcmi 1g
 Lsumn ota_inp vcmi 1g
 Lcmc ota_cmc cmcset 1g
 Vcmcset cmcset 0 0.4
+* The leakage twin's held references float while phi1d is high, so the
+* static phase 1 gives them 1 GOhm to their inputs, or about half of the
+* operating points fall back to gmin and source stepping.
+Rtwin_ref_p xsc1.twin_ref_p inp 1g
+Rtwin_ref_n xsc1.twin_ref_n inn 1g
 
 * loop copy: next stage, Cs2 sampling y1 in phase 1, its far side held
 xsc2 y1p y1n sum2p sum2n y2p y2n cmc2 vbn vcm vcmi
@@ -96,10 +101,10 @@ Cinn_t inn_t 0 10p
 
 * transient copy: blocks
 xbias_t ibias_t vbn_t vbnc_t vbp_t vbpc_t vdd_t 0 bias
-xreference_t vcm_t vcmi_t vdd_t 0 reference
+xreference_t vcm_t vcmi_t vlift_t vdd_t 0 reference
 xclockgen_t clk_t rst_t phi1_t phi1b_t phi1d_t phi1db_t phi2_t phi2b_t phi2d_t phi2db_t rstb_t vdd_t 0 clockgen
 xdacdrive_t bit_t bitb_t phi2d_t dacpu_t dacpd_t dacnu_t dacnd_t vdd_t 0 dacdrive
-xsc1_t inp_t inn_t platep_t platen_t sump_t sumn_t y1p_t y1n_t cmc_t vbn_t vcm_t vcmi_t
+xsc1_t inp_t inn_t platep_t platen_t sump_t sumn_t y1p_t y1n_t cmc_t vbn_t vcm_t vcmi_t vlift_t
 + phi1_t phi1b_t phi1d_t phi1db_t phi2_t phi2b_t phi2d_t phi2db_t
 + dacpu_t dacpd_t dacnu_t dacnd_t rst_t rstb_t vdd_t 0 sc1
 xota1_t sumn_t sump_t y1p_t y1n_t cmc_t vbn_t vbnc_t vbp_t vbpc_t vdd_t 0 ota1

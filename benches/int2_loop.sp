@@ -22,7 +22,7 @@ Ibias vdd ibias 2u
 Rbias vdd ibias 100meg
 Cbias ibias 0 2p
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-xreference vcm vcmi vdd 0 reference
+xreference vcm vcmi vlift vdd 0 reference
 
 * loop copy: static phases, phase 1 levels until the control block sets each phase
 Vphi1 phi1 0 {vdd}
@@ -104,7 +104,7 @@ Rbitb_t bitbsrc_t bitb_t 1k
 
 * transient copy: blocks, with the comparator as the load of y2
 xbias_t ibias_t vbn_t vbnc_t vbp_t vbpc_t vdd_t 0 bias
-xreference_t vcm_t vcmi_t vdd_t 0 reference
+xreference_t vcm_t vcmi_t vlift_t vdd_t 0 reference
 xclockgen_t clk_t rst_t phi1_t phi1b_t phi1d_t phi1db_t phi2_t phi2b_t phi2d_t phi2db_t rstb_t vdd_t 0 clockgen
 xdacdrive_t bit_t bitb_t phi2d_t dacpu_t dacpd_t dacnu_t dacnd_t vdd_t 0 dacdrive
 xsc2_t y1p_t y1n_t sump_t sumn_t y2p_t y2n_t cmc_t vbn_t vcm_t vcmi_t

@@ -43,9 +43,9 @@ Rbitb bitbsrc bitb 1k
 
 * the modulator's blocks, with the comparator's own bit left as a load
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-xreference vcm vcmi vdd 0 reference
+xreference vcm vcmi vlift vdd 0 reference
 xclockgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rstb vdd 0 clockgen
-xsc1 inp inn plate1p plate1n sum1p sum1n y1p y1n cmc1 vbn vcm vcmi
+xsc1 inp inn plate1p plate1n sum1p sum1n y1p y1n cmc1 vbn vcm vcmi vlift
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + dacp_vdd_b dacp_vss dacn_vdd_b dacn_vss rst rstb vdd 0 sc1
 xota1 sum1n sum1p y1p y1n cmc1 vbn vbnc vbp vbpc vdd 0 ota1
@@ -79,6 +79,7 @@ cw_y2p y2p 0 5f
 cw_y2n y2n 0 5f
 cw_vcm vcm 0 20f
 cw_vcmi vcmi 0 20f
+cw_vlift vlift 0 10f
 cw_vbn vbn 0 10f
 cw_vbnc vbnc 0 10f
 cw_vbp vbp 0 10f

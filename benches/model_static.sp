@@ -22,7 +22,7 @@ Ibias vdd ibias 2u
 Rbias vdd ibias 100meg
 Cbias ibias 0 2p
 xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-xreference vcm vcmi vdd 0 reference
+xreference vcm vcmi vlift vdd 0 reference
 Vcmib vcmib 0 {0.4*vdd}
 
 * The servo is held within the rails and the outputs start at vdd/2.
@@ -74,9 +74,14 @@ Vy1n y1n 0 {vdd/2}
 Vsump sump 0 {0.4*vdd}
 Vsumn sumn 0 {0.4*vdd}
 Vcmc cmc 0 {0.35}
-xsc1 inp inn platep platen sump sumn y1p y1n cmc vbn vcm vcmi
+xsc1 inp inn platep platen sump sumn y1p y1n cmc vbn vcm vcmi vlift
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + dacpu dacpd dacnu dacnd rst rstb vdd 0 sc1
+* The leakage twin's held references float while phi1d is high, so they get
+* 1 GOhm to their inputs, or most operating points fall back to gmin and
+* source stepping.
+Rtwin_ref_p xsc1.twin_ref_p inp 1g
+Rtwin_ref_n xsc1.twin_ref_n inn 1g
 
 .control
 set num_threads=1

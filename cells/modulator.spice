@@ -3,13 +3,13 @@
 
 * bias and references
 xbias ibias vbn vbnc vbp vbpc vdd vss bias
-xreference vcm vcmi vdd vss reference
+xreference vcm vcmi vlift vdd vss reference
 
 * clocks
 xclockgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rstb vdd vss clockgen
 
 * first integrator
-xsc1 inp inn plate1p plate1n sum1p sum1n y1p y1n cmc1 vbn vcm vcmi
+xsc1 inp inn plate1p plate1n sum1p sum1n y1p y1n cmc1 vbn vcm vcmi vlift
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + dacp_vdd_b dacp_vss dacn_vdd_b dacn_vss rst rstb vdd vss sc1
 xota1 sum1n sum1p y1p y1n cmc1 vbn vbnc vbp vbpc vdd vss ota1
@@ -47,6 +47,7 @@ cw_y2p y2p vss 5f
 cw_y2n y2n vss 5f
 cw_vcm vcm vss 20f
 cw_vcmi vcmi vss 20f
+cw_vlift vlift vss 10f
 cw_vbn vbn vss 10f
 cw_vbnc vbnc vss 10f
 cw_vbp vbp vss 10f

@@ -1,6 +1,6 @@
-* Common-mode references vcm = 0.5 VDD and vcmi = 0.4 VDD
+* Common-mode references vcm = 0.5 VDD and vcmi = 0.4 VDD, and vlift = 0.1 VDD
 
-.subckt reference vcm vcmi vdd vss
+.subckt reference vcm vcmi vlift vdd vss
 
 * divider, ten matched rhigh units
 * 100 kOhm each, 1 MOhm and 1.2 uA in all at 1.2 V
@@ -12,8 +12,9 @@ xrtop5 tap4 vcm vss rhigh w=0.5u l=31u
 xrmid vcm vcmi vss rhigh w=0.5u l=31u
 xrbot1 vcmi tap6 vss rhigh w=0.5u l=31u
 xrbot2 tap6 tap7 vss rhigh w=0.5u l=31u
-xrbot3 tap7 tap8 vss rhigh w=0.5u l=31u
-xrbot4 tap8 vss vss rhigh w=0.5u l=31u
+xrbot3 tap7 vlift vss rhigh w=0.5u l=31u
+* vlift, source of the leakage twin's NMOS stacks in sc1, 90 kOhm
+xrbot4 vlift vss vss rhigh w=0.5u l=31u
 
 * vcm decoupling
 * The capacitors are split between vdd and vss in the divider's own ratio. The
@@ -58,6 +59,6 @@ cw_tap3 tap3 vss 1f
 cw_tap4 tap4 vss 1f
 cw_tap6 tap6 vss 1f
 cw_tap7 tap7 vss 1f
-cw_tap8 tap8 vss 1f
+cw_vlift vlift vss 3f
 
 .ends reference

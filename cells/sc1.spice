@@ -1,6 +1,6 @@
 * First integrator switched-capacitor network: Cs1, Ci1, output load, reset and CMFB capacitors
 
-.subckt sc1 inp inn platep platen sump sumn outp outn cmc vbn vcm vcmi
+.subckt sc1 inp inn platep platen sump sumn outp outn cmc vbn vcm vcmi vlift
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db dacp_vdd_b dacp_vss dacn_vdd_b dacn_vss rst rstb vdd vss
 
 * positive half, sampling plate
@@ -11,15 +11,77 @@ xin_p_p platep phi1db inp vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p pd=
 * passes the charge on, which keeps the top plate above vss
 xdac_up_p platep dacp_vdd_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xdac_down_p platep dacp_vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* plate dummies, junction current only
-* Source and drain both sit on the plate, so the channel carries nothing. With
-* both diffusions collecting, each is half the width that cancels its partner's
-* area junction current at ff_hot, 0.15 um minimum. A rail-tied dummy carried
-* tens of nA of channel current here at ff_hot.
-xin_n_dummy_p platep vdd platep vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
-xin_p_dummy_p platep vss platep vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
-xdac_up_dummy_p platep vss platep vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.94u ps=0.94u
-xdac_down_dummy_p platep vdd platep vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+
+* leakage twin of platep
+* Each DAC switch has an off copy on a twin node that a follower holds at the
+* input voltage. The follower's output stack then carries exactly the copy's
+* current, and a second stack on the same gate returns that current to the plate.
+xdac_down_dummy_p twin_down_p vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xdac_up_dummy_p twin_up_p vdd vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* junction copies of the input gate's diffusion on the plate
+* Source and drain both sit on the twin node, so the channel carries nothing,
+* and half the width gives the same junction edge and area.
+xin_n_dummy_p twin_down_p vss twin_down_p vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.225p as=0.225p pd=2.1u ps=2.1u
+xin_p_dummy_p twin_up_p vdd twin_up_p vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* 0.5 pF makes each twin node the dominant pole of its follower loop
+xtwin_down_cap_p twin_down_p vss cap_cmim w=18.2u l=18.2u
+xtwin_up_cap_p twin_up_p vss cap_cmim w=18.2u l=18.2u
+
+* follower reference, inp held while phi1d is high
+* The plate's charging current at the start of phase 1 pulls inp by tens of mV
+* for a few hundred ns. Followed, that would move the twin nodes, whose 0.5 pF
+* the stacks can only charge with currents of the order of the leakage.
+xtwin_hold_n_p inp phi1db twin_ref_p vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_hold_p_p inp phi1d twin_ref_p vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_hold_cap_p twin_ref_p vss cap_cmim w=18.2u l=18.2u
+
+* down follower: PMOS stacks from vdd
+* L = 4 um keeps a stack's floor, gate at vdd, under a tenth of the dummy's
+* current at ff_hot and tt.
+xtwin_down_out_top_p twin_down_out_mid_p twin_down_gate_p vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_out_bot_p twin_down_out_p twin_down_gate_p twin_down_out_mid_p vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_copy_top_p twin_down_copy_mid_p twin_down_gate_p vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_copy_bot_p twin_down_copy_p twin_down_gate_p twin_down_copy_mid_p vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* Each stack reaches its node through an NMOS that is always on, so that the
+* leakage bench can hold a stack's drain apart from the twin node. NMOS, because
+* a PMOS diffusion would add its junction current to the stack's floor.
+xtwin_down_out_on_p twin_down_out_p vdd twin_down_p vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_copy_on_p twin_down_copy_p vdd platep vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* OTA, 30 nA from vbn at tt, twin node on the diode side
+* The inputs have L = 2 um for their low threshold, which reaches down to
+* 0.25 VDD of input at ss_hot. The short load keeps the OTA's gain near 50 dB,
+* which leaves 62 deg of margin at ff_hot on the drawn cell, where the gate
+* node carries about 8 fF of wiring.
+xtwin_down_in_twin_p twin_down_mirror_p twin_down_p twin_down_tail_p vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_down_in_ref_p twin_down_gate_p twin_ref_p twin_down_tail_p vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_down_load_p twin_down_mirror_p twin_down_mirror_p vdd vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_load_out_p twin_down_gate_p twin_down_mirror_p vdd vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_tail_p twin_down_tail_p vbn vss vss sg13_lv_nmos w=0.32u l=10u ng=1 ad=0.096p as=0.096p pd=1.24u ps=1.24u
+
+* up follower: NMOS stacks to vlift
+* With their sources at 0.1 VDD, a gate at vss is 0.1 VDD below its source,
+* which brings a stack's floor to 0.05 of the dummy's current at ff_hot. On vss
+* two stacked minimum NMOS still carried half of it. A plate below vlift would
+* make the copy conduct backwards, so in phase 2 its current goes to inp.
+xtwin_up_out_bot_p twin_up_out_mid_p twin_up_gate_p vlift vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_out_top_p twin_up_out_p twin_up_gate_p twin_up_out_mid_p vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_bot_p twin_up_copy_mid_p twin_up_gate_p vlift vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_top_p twin_up_copy_p twin_up_gate_p twin_up_copy_mid_p vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* output and return switches, alike on both stacks so that their junctions match
+xtwin_up_out_on_p twin_up_out_p vdd twin_up_p vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* also brings the twin node to the input during reset, since only the dummy
+* could pull it up from vss
+xtwin_up_out_rst_p twin_up_out_p rst inp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_plate_p twin_up_copy_p phi2db platep vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_input_p twin_up_copy_p phi2d inp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* OTA, 30 nA from the PMOS tail bias at tt
+* The 0.15/0.13 um load idles near the stack's gate at ff_hot, which keeps
+* the offset there under 3 mV.
+xtwin_up_in_twin_p twin_up_mirror_p twin_up_p twin_up_tail_p vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_up_in_ref_p twin_up_gate_p twin_ref_p twin_up_tail_p vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_up_load_p twin_up_mirror_p twin_up_mirror_p vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_load_out_p twin_up_gate_p twin_up_mirror_p vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_tail_p twin_up_tail_p twin_bias vdd vdd sg13_lv_pmos w=1u l=10u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * positive half, Cs1 = 1.5 pF as three 0.5 pF units
 xcs_p1 topp platep cap_cmim w=18.2u l=18.2u
@@ -82,11 +144,77 @@ xin_p_n platen phi1db inn vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.6p as=0.6p pd=
 * passes the charge on, which keeps the top plate above vss
 xdac_up_n platen dacn_vdd_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xdac_down_n platen dacn_vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* plate dummies, junction current only, as on platep
-xin_n_dummy_n platen vdd platen vdd sg13_lv_pmos w=0.65u l=0.25u ng=1 ad=0.195p as=0.195p pd=1.9u ps=1.9u
-xin_p_dummy_n platen vss platen vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.92u ps=2.92u
-xdac_up_dummy_n platen vss platen vss sg13_lv_nmos w=0.17u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.94u ps=0.94u
-xdac_down_dummy_n platen vdd platen vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+
+* leakage twin of platen
+* Each DAC switch has an off copy on a twin node that a follower holds at the
+* input voltage. The follower's output stack then carries exactly the copy's
+* current, and a second stack on the same gate returns that current to the plate.
+xdac_down_dummy_n twin_down_n vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xdac_up_dummy_n twin_up_n vdd vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* junction copies of the input gate's diffusion on the plate
+* Source and drain both sit on the twin node, so the channel carries nothing,
+* and half the width gives the same junction edge and area.
+xin_n_dummy_n twin_down_n vss twin_down_n vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.225p as=0.225p pd=2.1u ps=2.1u
+xin_p_dummy_n twin_up_n vdd twin_up_n vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* 0.5 pF makes each twin node the dominant pole of its follower loop
+xtwin_down_cap_n twin_down_n vss cap_cmim w=18.2u l=18.2u
+xtwin_up_cap_n twin_up_n vss cap_cmim w=18.2u l=18.2u
+
+* follower reference, inn held while phi1d is high
+* The plate's charging current at the start of phase 1 pulls inn by tens of mV
+* for a few hundred ns. Followed, that would move the twin nodes, whose 0.5 pF
+* the stacks can only charge with currents of the order of the leakage.
+xtwin_hold_n_n inn phi1db twin_ref_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_hold_p_n inn phi1d twin_ref_n vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_hold_cap_n twin_ref_n vss cap_cmim w=18.2u l=18.2u
+
+* down follower: PMOS stacks from vdd
+* L = 4 um keeps a stack's floor, gate at vdd, under a tenth of the dummy's
+* current at ff_hot and tt.
+xtwin_down_out_top_n twin_down_out_mid_n twin_down_gate_n vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_out_bot_n twin_down_out_n twin_down_gate_n twin_down_out_mid_n vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_copy_top_n twin_down_copy_mid_n twin_down_gate_n vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_copy_bot_n twin_down_copy_n twin_down_gate_n twin_down_copy_mid_n vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* Each stack reaches its node through an NMOS that is always on, so that the
+* leakage bench can hold a stack's drain apart from the twin node. NMOS, because
+* a PMOS diffusion would add its junction current to the stack's floor.
+xtwin_down_out_on_n twin_down_out_n vdd twin_down_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_copy_on_n twin_down_copy_n vdd platen vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* OTA, 30 nA from vbn at tt, twin node on the diode side
+* The inputs have L = 2 um for their low threshold, which reaches down to
+* 0.25 VDD of input at ss_hot. The short load keeps the OTA's gain near 50 dB,
+* which leaves 62 deg of margin at ff_hot on the drawn cell, where the gate
+* node carries about 8 fF of wiring.
+xtwin_down_in_twin_n twin_down_mirror_n twin_down_n twin_down_tail_n vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_down_in_ref_n twin_down_gate_n twin_ref_n twin_down_tail_n vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_down_load_n twin_down_mirror_n twin_down_mirror_n vdd vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_load_out_n twin_down_gate_n twin_down_mirror_n vdd vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_down_tail_n twin_down_tail_n vbn vss vss sg13_lv_nmos w=0.32u l=10u ng=1 ad=0.096p as=0.096p pd=1.24u ps=1.24u
+
+* up follower: NMOS stacks to vlift
+* With their sources at 0.1 VDD, a gate at vss is 0.1 VDD below its source,
+* which brings a stack's floor to 0.05 of the dummy's current at ff_hot. On vss
+* two stacked minimum NMOS still carried half of it. A plate below vlift would
+* make the copy conduct backwards, so in phase 2 its current goes to inp.
+xtwin_up_out_bot_n twin_up_out_mid_n twin_up_gate_n vlift vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_out_top_n twin_up_out_n twin_up_gate_n twin_up_out_mid_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_bot_n twin_up_copy_mid_n twin_up_gate_n vlift vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_top_n twin_up_copy_n twin_up_gate_n twin_up_copy_mid_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* output and return switches, alike on both stacks so that their junctions match
+xtwin_up_out_on_n twin_up_out_n vdd twin_up_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* also brings the twin node to the input during reset, since only the dummy
+* could pull it up from vss
+xtwin_up_out_rst_n twin_up_out_n rst inn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_plate_n twin_up_copy_n phi2db platen vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_copy_input_n twin_up_copy_n phi2d inn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* OTA, 30 nA from the PMOS tail bias at tt
+* The 0.15/0.13 um load idles near the stack's gate at ff_hot, which keeps
+* the offset there under 3 mV.
+xtwin_up_in_twin_n twin_up_mirror_n twin_up_n twin_up_tail_n vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_up_in_ref_n twin_up_gate_n twin_ref_n twin_up_tail_n vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xtwin_up_load_n twin_up_mirror_n twin_up_mirror_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_load_out_n twin_up_gate_n twin_up_mirror_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+xtwin_up_tail_n twin_up_tail_n twin_bias vdd vdd sg13_lv_pmos w=1u l=10u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * negative half, Cs1 = 1.5 pF as three 0.5 pF units
 xcs_n1 topn platen cap_cmim w=18.2u l=18.2u
@@ -189,5 +317,9 @@ xrefresh_out_n_n refresh_out_n phi2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad
 xrefresh_out_p_n refresh_out_n phi2b outn vdd sg13_lv_pmos w=0.5u l=0.25u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xrefresh_vbn_n refresh_cmc_n phi1 vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xrefresh_cmc_n refresh_cmc_n phi2 cmc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+
+* leakage twin bias, 30 nA from vbn into a PMOS diode for the up followers' tails
+xtwin_bias_sink twin_bias vbn vss vss sg13_lv_nmos w=0.32u l=10u ng=1 ad=0.096p as=0.096p pd=1.24u ps=1.24u
+xtwin_bias_diode twin_bias twin_bias vdd vdd sg13_lv_pmos w=1u l=10u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 .ends sc1

@@ -1,6 +1,6 @@
 * First integrator switched-capacitor network without the leakage dummies, otherwise as sc1
 
-.subckt sc1_bare inp inn platep platen sump sumn outp outn cmc vbn vcm vcmi
+.subckt sc1_bare inp inn platep platen sump sumn outp outn cmc vbn vcm vcmi vlift
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db dacp_vdd_b dacp_vss dacn_vdd_b dacn_vss rst rstb vdd vss
 
 * positive half, sampling plate

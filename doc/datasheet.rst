@@ -10,6 +10,9 @@ modulator with a sinc3 decimator by 512. It is built in IHP SG13G2 with
 switches between the rails. Hot hold nodes leak, so every pass device and
 every current-carrying device on a high-impedance node has an off-state dummy
 beside it. The input pair's dummy current is mirrored by four into its tail.
+On the two sampling plates a leakage twin returns the DAC switches' current:
+an off copy of each switch sits on a node that a follower holds at the input
+voltage, and a mirror puts the copy's current back on the plate.
 
 Block diagram
 -------------
@@ -25,7 +28,7 @@ Block diagram
                  |   DAC plates |                  |
     clk, rst ----+-- clockgen --+------------------+
     ibias -------- bias ----> vb* to both OTAs
-                   reference -> vcm = VDD/2, vcmi = 0.4 VDD
+                   reference -> vcm = VDD/2, vcmi = 0.4 VDD, vlift = 0.1 VDD
 
 The loop is a cascade of two delaying integrators with feedback from the bit
 to both: y1 += 0.15 (u - v), y2 += 0.15 y1 - 0.045 v, v = sign y2. The first
@@ -130,10 +133,10 @@ with the bench in the last column gives each figure at its corner.
      - ``modulator``
    * - Analog power (uW)
      - 75 at most, at tt
-     - 22.1
-     - 18.3
-     - 19.9
-     - 27.6
+     - 22.3
+     - 18.4
+     - 20.0
+     - 28.0
      - extracted
      - ``modulator``
    * - OTA1 DC gain (dB)
@@ -146,18 +149,18 @@ with the bench in the last column gives each figure at its corner.
      - ``ota1_ac``
    * - First integrator phase margin (deg)
      - 55 at least
-     - 86.6
-     - 87.2
-     - 86.9
-     - 86.4
+     - 86.0
+     - 86.8
+     - 86.5
+     - 85.8
      - extracted
      - ``int1_loop``
    * - First integrator CM phase margin (deg)
      - 55 at least
-     - 87.9
-     - 85.0
      - 88.0
-     - 87.9
+     - 85.7
+     - 88.2
+     - 88.0
      - extracted
      - ``int1_loop``
    * - Second integrator phase margin (deg)
@@ -181,7 +184,7 @@ with the bench in the last column gives each figure at its corner.
      - 
      - 
      - 
-     - 0.891, unmet
+     - 1516
      - extracted
      - ``int1_leak``
    * - Leakage ratio, five mismatch samples
@@ -189,15 +192,23 @@ with the bench in the last column gives each figure at its corner.
      - 
      - 
      - 
-     - 0.124 to 2.56, unmet
+     - 0.0030 to 0.200, out of reach
      - extracted
      - ``int1_leak``
+   * - Leakage twin, lowest follower phase margin (deg)
+     - 55 at least
+     - 88.7
+     - none (no DC point)
+     - 81.0
+     - 62.2
+     - extracted
+     - ``twin_loop``
    * - SNDR, -6 dBFS, 146.5 Hz (dB)
      - 80 at least (88 stretch)
-     - 91.2
-     - 93.8
-     - 88.5
-     - 89.9
+     - 93.2
+     - 93.7
+     - 88.9
+     - 93.2
      - model
      - ``model``
    * - In-band noise, estimate from .noise and kT/C (uV rms)
@@ -211,20 +222,28 @@ with the bench in the last column gives each figure at its corner.
    * - Ones, model against transistors (largest difference)
      - 0.03 at most
      - 0.0078
-     - 0
+     - 0.0078
      - 0
      - 0
      - model and extracted
      - ``modulator``
 
-These figures are from the clean-clone CI run of commit e4052a7. At ss_cold,
+These figures are from the clean-clone CI run of commit 069ef3b. At ss_cold,
 ss_hot and ff_hot that run compares the model with the transistors at
-+0.25 FS alone. Design runs of the same bench with all five DC inputs
-(-0.5 to +0.5 FS) also read 0 there. The leakage rows are not met. The
-passive dummies cannot bring the ratio above 1, and the mirrored
-compensation that could is later work (doc/leakage.rst). The summing nodes
-of the first integrator dip to 0.095 V at the fast, hot, low-supply crossing,
-against the 0.1 V budget (doc/corners.rst).
++0.25 FS alone. The leakage ratio holds 1516 at ff_hot against the row's 10.
+Over the five mismatch samples it falls below 1, because each DAC switch and
+its copy draw their own thresholds, and that row is out of reach
+(doc/leakage.rst). At -40 C the twin's currents are a few fA and its
+followers do not regulate, so its loop has no operating point to measure
+there. The summing nodes of the first integrator dip to 0.069 V at the fast,
+hot, low-supply crossing, against the 0.1 V budget (int1_loop at that
+crossing on the mirrored sc1 before its twin was drawn; doc/corners.rst holds
+the figures of the first drawing, 0.095 V).
+
+The leakage twin works for inputs up to about 0.8 FS. Beyond that the low
+plate is below vlift, its up follower rails, and the copy loads the plate
+from vlift (about 1.5 % of reading at 0.9 FS, by hand estimate). The twin's
+four followers draw 0.14 uA at tt (twin_loop, extracted).
 
 Curves
 ------
@@ -309,7 +328,8 @@ mirrored by four. These things changed, for these reasons:
   from its well, and at 125 C an off channel leaks four to five orders more
   than a junction. So a dummy ratioed for junction current cannot cancel the
   channel current, and a rail-tied dummy cannot cancel a leakage that depends
-  on the held voltage (doc/leakage.rst).
+  on the held voltage. The sampling plates therefore carry an active twin
+  that returns the DAC switches' own current (doc/leakage.rst).
 * The core runs at 1.2 V, not 1.8 V, on the thin-oxide sg13_lv devices. So
   the OTA output swing, the summing-node excursion at the DAC step and the
   switch resistance were budgeted at 1.08 V.
@@ -326,5 +346,3 @@ Later work
   11.5 uV in band at ss_hot) out of the band.
 * An on-chip bias with its own start-up, in place of the 2 uA from the
   system.
-* The leakage rows, which need the mirrored sampling-node compensation
-  (doc/leakage.rst).

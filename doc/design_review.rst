@@ -5,7 +5,9 @@ The architecture plan was reviewed before any design work by reviewers who had
 only the specification and the plan. Each finding below names its failing
 case, its severity, what the design does about it and the testbench or run
 that covers it. Findings 11 to 13 were raised when the first cut was
-reviewed. Figures come from ``signoff sim`` of the named bench at each
+reviewed, findings 14 to 18 when the plan of the leakage twin, the chopped
+mode and the CPU budget was reviewed, and findings 19 to 27 when the twin as
+built departed from that plan. Figures come from ``signoff sim`` of the named bench at each
 corner, with the first integrator from its extracted layout and every other
 block from its schematic.
 
@@ -162,4 +164,111 @@ block from its schematic.
      - Scratch copy of ota1_ac printing the tail and input-device currents:
        tail minus pair -2.1 nA at ff_hot, -1.4 nA at ss_hot, +0.16 nA at tt,
        +0.04 nA at ss_cold (schematic).
-
+   * - 14
+     - The up follower's NMOS output device must carry less than the PMOS
+       copy's current, but a minimum NMOS at Vgs = 0 with 0.99 V across it
+       leaks more, so its gate rails and the plate gets its floor.
+     - serious
+     - Stacked output devices as planned, and their sources on vlift
+       (0.1 VDD), because two stacked minimum NMOS on vss still carried 0.57
+       of the copy's current at ff_hot (finding 19).
+     - int1_leak prints each stack's floor over its copy's current at every
+       corner: 0.012 to 0.034 at ff_hot, 0.010 to 0.081 at tt, 0.003 to 0.72
+       at ss_hot (extracted). The misses at ss_hot and ss_cold are on the
+       pending list.
+   * - 15
+     - The twin node's pole moves with the leakage from about 5e5 rad/s at
+       ff_hot to 2e3 rad/s at tt, so a follower compensated on its gate has
+       either too little margin at tt or too little speed at ff_hot, and a
+       follower driven to a rail must recover within phase 1.
+     - serious
+     - 0.5 pF on each twin node makes it the dominant pole, so the margin
+       grows towards the cold corners. The followers never see a rail:
+       their reference is the held input terminal (finding 19).
+     - twin_loop, each loop cut at its twin node: 62.2 deg at ff_hot, 81.0
+       at ss_hot, 88.7 at tt (extracted). At ss_cold the operating point does
+       not converge (pending).
+   * - 16
+     - Chopped mode: leakage that reaches the summing nodes outside the
+       choppers is not modulated, about 0.017 fC a period at ff_hot.
+     - serious
+     - Belongs to the chopped mode, which is not built yet.
+     - None yet. The offset make target of the chopped mode will report it.
+   * - 17
+     - Chopped mode: the 92 dB target did not follow from the noise table.
+     - moderate
+     - Belongs to the chopped mode, which is not built yet.
+     - None yet.
+   * - 18
+     - CPU: 24 transients at 4.5 min and the other runs exceed the budget.
+     - moderate
+     - Belongs to the work on the transient's cost, which is not done yet.
+       The twin adds 62 MOS devices and 6 capacitors to sc1, 54 MOS more
+       than the plate dummies it replaces.
+     - modulator prints each transient's CPU minutes: 7.4 at ff_hot and 7.9
+       at ss_cold with the twin (schematic, alone), 10.8 to 11.0 in the CI run
+       of 069ef3b.
+   * - 19
+     - The plan froze each follower in phase 2 by holding its output stack's
+       gate. The open switch leaks about 1 nA at ff_hot, the gate moves by
+       about 0.3 V in a phase, the twin node is driven to a rail, and only
+       the copy's own current (a few mV/us) brings it back.
+     - serious
+     - No freeze. Each follower's reference is the input terminal, which
+       carries the phase 1 voltage at all times, held while phi1d is high.
+     - Scratch transient of one plate at ff_hot: copies within 1 % of their
+       dummies at the end of phase 1, sampled error +0.4 to +1.2 uV against
+       -38 to +0.7 uV without the twin.
+   * - 20
+     - The up twin nodes start at vss, and only the PMOS copy can raise them,
+       which takes 10 to 30 periods at ff_hot and milliseconds at tt.
+     - moderate
+     - A reset switch joins each up twin node to the input terminal while
+       rst is high.
+     - modulator rows at every corner with the twin.
+   * - 21
+     - The margin at ff_hot survives only a little more capacitance on the
+       followers' gates.
+     - moderate
+     - Twin nodes of 0.5 pF and a down OTA mirror of 0.15/0.18 um, which
+       lowers its output resistance, and short gate wiring in the drawing.
+     - twin_loop on the extracted sc1: 62.2 deg at ff_hot, where the first
+       drawing with a 0.15/0.25 um mirror gave 49.9 and then 55.1.
+   * - 22
+     - The up follower's PMOS inputs run out of headroom on the high plate
+       at ss_cold and nearly at tt.
+     - moderate
+     - None. twin_loop prints each tail's headroom. At tt the up follower on
+       the high plate keeps 24 mV and still regulates (offset -4.5 mV). At
+       ss_cold no follower regulates (finding 27).
+     - twin_loop tail_up_p_v, tail_up_n_v.
+   * - 23
+     - The up copy conducts backwards from vlift when its plate is at vss,
+       tens of nA, and vlift moves by mV.
+     - minor
+     - In phase 2 the up copy's current goes to the input terminal.
+     - Scratch transient at ff_hot before and after the change.
+   * - 24
+     - Above about 0.8 FS the low plate is below vlift, the up follower rails
+       and its copy loads the plate from vlift.
+     - minor
+     - None in the circuit. The datasheet gives 0.8 FS as the twin's range.
+       No row goes beyond 0.5 FS.
+     - None.
+   * - 25
+     - The copy stacks draw their own thresholds, as large a term under
+       mismatch as the DAC switches' own.
+     - minor
+     - None. It is part of the mismatch analysis of the out-of-reach row.
+     - int1_leak over five samples at ff_hot.
+   * - 26
+     - Part of the ss_cold figures is the 1 fS that the PSP model puts from
+       drain to source in every device.
+     - minor
+     - Said with the ss_cold figures.
+     - None.
+   * - 27
+     - The ss_hot floor also misses on the high plate.
+     - minor
+     - Both plates' floors are printed and on the pending list.
+     - int1_leak floors at ss_hot.

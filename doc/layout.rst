@@ -5,7 +5,7 @@ The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) and the bias
 generator (``bias``) are drawn by Tcl scripts for Magic in
 ``scripts/layout/``. Every device is an instance of the
 kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
-from a table of rows at the top of the cell's script and wired with plain
+from tables at the top of the cell's script and wired with plain
 rectangles. ``make layout`` runs Magic in batch and writes
 ``build/layout/CELL.gds`` (about 2 CPU seconds for all four), and
 ``signoff/int1.toml`` checks the cells with the kit's KLayout deck, Magic and
@@ -17,13 +17,15 @@ netgen, and extracts them.
    * - File
      - Contents
    * - ``scripts/layout/common.tcl``
-     - device and capacitor placement, tracks, spines and port labels
+     - device and capacitor generation and placement, the row placer and
+       channel router of ``ota1`` and ``bias``, stubs
    * - ``scripts/layout/ota1.tcl``
      - the OTA's rows
    * - ``scripts/layout/sc1.tcl``
-     - the switch rows and the capacitor array of ``sc1``
+     - the two mirrored halves of ``sc1`` and their leakage twins, with
+       their tables of devices, tracks and spines
    * - ``scripts/layout/sc1_bare.tcl``
-     - ``sc1.tcl`` with every unit marked ``dummy`` left out
+     - ``sc1.tcl`` without the leakage dummies and the leakage twin
    * - ``scripts/layout/bias.tcl``
      - the rows of ``bias``
    * - ``scripts/layout/png.py``
@@ -32,15 +34,18 @@ netgen, and extracts them.
 Floorplan and wiring
 --------------------
 
-Devices sit in rows, bottoms aligned, with 1.5 um between neighbours. Each row
+In ``ota1`` and ``bias``, the shared procedures ``place_rows`` and ``wire``
+place and wire every net. Devices sit in rows, bottoms aligned, with 1.5 um
+between neighbours. Each row
 has a channel of horizontal metal3 tracks below it for its gates and another
 above it for drains, sources, guard rings and capacitor plates, one track per
 net. Every terminal reaches its track through a straight metal2 stub, and
 metal4 spines to the right of the rows join the tracks of a net that appears
 in more than one channel. Ports are labelled on their spines in the order of
-the ``.subckt`` line (``vbn`` in ``ota1``, and ``phi2d`` and ``phi2db`` in
-``sc1``, only have a label on a short piece of metal4, because no device uses
-them).
+the ``.subckt`` line (``vbn`` in ``ota1``, and ``vlift``, ``phi2d`` and
+``phi2db`` in ``sc1_bare``, only have a label on a short piece of metal4,
+because no device uses them). ``sc1`` places and wires its own nets, as its
+section describes.
 
 Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
 vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
@@ -69,7 +74,9 @@ kit's maximal deck (run by signoff) refuses the defaults:
 
 Single-finger devices also get a little extra metal1 on the gate contact,
 and on the diffusion contacts below 0.6 um width, to meet the metal1 minimum
-area.
+area. ``device`` and ``place_device`` take further generator settings of
+their own, which only the output stacks of the leakage twin in ``sc1`` use
+(see Leakage twin below).
 
 ota1
 ----
@@ -108,22 +115,46 @@ an input device's junctions, sits in the middle columns between them.
 sc1 and sc1_bare
 ----------------
 
-Cs1, Ci1, the output loads, Cc and Cr form one array of cmim units. The unit
-is 18.2 um square (0.5 pF), and each Cr is a 12.86 um unit centred in a full
-slot. The 8 x 8 inner units are surrounded by a ring of 36 dummy units with
-both plates on vss. The map of the inner units, top row first, with upper
-case for the positive half and lower case for the negative one:
+The two halves of ``sc1`` are mirror images about a vertical centre line,
+with the positive half on the left. Each half has its own capacitor array at
+the bottom, a bundle of metal4 spines between the array and the centre line,
+and its switches in rows above the array. The equalisers and the cmc reset
+switch sit on the centre line, one in each switch row, and they are the only
+devices that reach both halves, together with the two bias devices of the
+leakage twin above them. The leakage twin of each half sits above the outer
+end of its first switch row, beside the other rows. The plate, top plate,
+summing node, output, refresh and twin nodes of a half stay on its side of
+the centre line, and no net of one half runs beside a net of the other. The
+cell is 380.4 x 336.5 um, with its origin on the centre line at the bottom of
+the arrays.
+
+.. image:: layout/sc1.png
+   :width: 500
+
+``doc/layout/sc1_bare.png`` shows ``sc1_bare``. Both pictures are drawn by
+``python3 scripts/layout/png.py build/layout/CELL.gds doc/layout/CELL.png``
+after ``make layout``.
+
+Capacitor arrays
+~~~~~~~~~~~~~~~~
+
+Each half holds its Ci1, Cs1, output loads, Cc and Cr as 5 x 7 cmim units
+inside a ring of dummy units with both plates on vss. The unit is 18.2 um
+square (0.5 pF) on a 21 um pitch, and Cr is a 12.86 um unit centred in a full
+slot. The map of the positive half, top row first, has the centre line on
+its right, and the negative half is its mirror image:
 
 .. code-block:: text
 
-   I i I i I i I i
-   i I i I i I i I
-   U d I s S i D u
-   c D i . s I u R
-   r U i S . I d C
-   U d I s S i D u
-   i I i I i I i I
-   I i I i I i I i
+   . . . . . . .
+   . U I I I R .
+   . D I I I . .
+   . U I I I C .
+   . I S S S I .
+   . D I I I . .
+   . U I I I . .
+   . D I I I . .
+   . . . . . . .
 
 .. list-table::
    :header-rows: 1
@@ -132,62 +163,440 @@ case for the positive half and lower case for the negative one:
      - Capacitor
      - Plates (top, bottom)
      - Units per half
-   * - I, i
+   * - I
      - Ci1
-     - sump, outp / sumn, outn
+     - sum, out
      - 20
-   * - S, s
+   * - S
      - Cs1
-     - topp, platep / topn, platen
+     - top, plate
      - 3
-   * - U, u
+   * - U
      - output load to vdd
-     - outp, vdd / outn, vdd
+     - out, vdd
      - 3
-   * - D, d
+   * - D
      - output load to vss
-     - outp, vss / outn, vss
+     - out, vss
      - 3
-   * - C, c
+   * - C
      - Cc
-     - cmc, outp / cmc, outn
+     - cmc, out
      - 1
-   * - R, r
+   * - R
      - Cr (12.86 um)
-     - refresh_cmc_p, refresh_out_p / refresh_cmc_n, refresh_out_n
+     - refresh_cmc, refresh_out
      - 1
    * - .
      - dummy
      - vss, vss
-     - 2 in all
+     - 32 (28 in the ring)
 
-The upper four rows are the lower four turned through 180 degrees with the
-halves swapped, so each capacitor of the positive half is the mirror image of
-its negative partner through the centre of the array. Cs1 sits at the centre.
-With three Cs1 units per half its centroid cannot fall exactly on the centre,
-so a gradient still moves a1 slightly, by the same amount and in opposite
-directions on the two halves.
+The generic nets stand for the half's own (``sump`` and ``sumn`` for sum, and
+so on). Cs1 is the row of three in the middle of the fifth row, and the
+twenty Ci1 units lie in pairs placed symmetrically about its middle unit.
+Cs1 and Ci1 therefore share their centroid exactly, and a linear gradient
+leaves a1 where it is. The loads fill the outer column. Cc and Cr sit in the
+inner column, where the cmc track to the centre line and the refresh tracks
+are short.
 
 Each unit's top plate leaves through a TopMetal1 tab onto a metal5 island
-above its bottom plate, and both plates drop through stacked vias to metal2
-stubs into the channel above the row.
+above the unit, on the side towards the centre line, and the bottom plate is
+taken 3 um to the other side. Both drop through stacked vias to metal2 stubs
+into the channel above the row.
 
-The four switch rows above the array hold, from the bottom, the sampling-plate
-switches, the top-plate and summing-node switches, the reset switches, and
-the CMFB refresh switches, the positive half on the left. Every leakage dummy
-sits directly beside the switch it belongs to. Both diffusions of a dummy go to the
-node it sits on, so it carries junction current only. ``sc1_bare`` draws the same
-rows without the dummies, so its switches move closer together but keep
-their order.
+Switch rows
+~~~~~~~~~~~
 
-.. image:: layout/sc1.png
-   :width: 500
+.. list-table::
+   :header-rows: 1
 
-``doc/layout/sc1_bare.png`` shows ``sc1_bare``.
+   * - Row
+     - On the centre line
+     - Each half, from the centre line outwards
+   * - s1
+     - ``xreset_cmc``
+     - the six refresh switches of Cr, the two output common-mode ties, and
+       at the outer end the sampling-plate and DAC switches with the twin's
+       switches and junction copies among them (slots 27 to 40)
+   * - s2
+     - ``xreset_sum_n``
+     - its dummy, then the summing-node common-mode tie, the top-plate
+       switches and the summing switches
+   * - s3
+     - ``xreset_sum_p``
+     - its dummy
+   * - s4
+     - ``xreset_out_n``
+     -
+   * - s5
+     - ``xreset_out_p``
+     -
+   * - s6
+     - ``xtwin_bias_sink``
+     -
+   * - s7
+     - ``xtwin_bias_diode``
+     -
 
-The dummy capacitors are shorted devices, which signoff's LVS drops, so
-``sc1`` matches with 123 devices (62 capacitors and 61 MOS) and ``sc1_bare``
-with 99.
+A device of a half has a slot in its row's table, 1.5 + 4.5 x slot um from
+the centre line. Slot 1 lies beside the centre device and holds the
+equalisers' dummies, and the other devices start at slot 5, outside the
+spines. Every leakage dummy sits directly beside the switch it belongs to, in
+the order of the first drawing. A new device goes into a free slot of its
+row without moving the others. The twin bias pair has 10 um long devices,
+which are wider than the centre jog, so their diffusions rise straight from
+their own columns.
+
+Wiring
+~~~~~~
+
+``sc1.tcl`` wires its nets from three tables of its own. Every terminal
+drops on a metal2 stub to a metal3 track in the channel below its row
+(gates) or above it (diffusions, rings and plates). The track table lists
+each channel's nets from the bottom, 1 um apart. The spine table gives each
+net's metal4 spine by its distance from the centre line, and the crossing
+table names the shared nets whose tracks meet across the centre line. A track
+of a half runs from its terminals to its spine, and vss tracks run the whole
+length of their switch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Distance from the centre line, um
+     - Spines
+   * - 0
+     - cmc, from the Cc channel up to row s1
+   * - 3
+     - twin_bias, from row s6 to the top channel
+   * - 6
+     - vbn, from row s1 up to the gate of the twin bias sink in row s6
+   * - 8 to 12
+     - rstb, rst, phi2b, phi2, phi1
+   * - 13 to 17
+     - vdd, plate, top, refresh_cmc, refresh_out
+   * - 18 to 20
+     - vss, sum, out
+
+The summing node's spine has vss on one side and the output on the other,
+and in the switch rows the gate channel above each summing-node track begins
+with a vss track. The plate-switch clocks (phi1d, phi1db), the copy-switch
+clocks (phi2d, phi2db) and the DAC controls stay in the gate channel of row
+s1, under the refresh switches. Each summing node couples to every clock and
+DAC control by less than 0.4 fF, the most to rst and rstb, which gate its
+equalisers.
+
+The diffusions of the centre devices are taken 1.8 um out to their own sides
+on metal2 before they rise, so the tracks of the two halves end 3.6 um apart.
+The cell is an exact mirror image apart from ``xreset_cmc``, whose two
+diffusions (cmc and vbn, both shared) rise to different tracks.
+
+``sc1_bare`` is drawn by the same script without the table entries marked
+``dummy`` or ``twin``, and without the twin rows, rows s6 and s7 and the top
+channel. Row heights and the vss shields come from the whole table.
+Every switch, track and spine therefore stays where it is in ``sc1``, and
+the halves stay mirrored. ``sc1_bare`` is 365.9 x 317.6 um, because row s1
+reaches out to the twin's last slot. The dummy capacitor units stay. They
+are shorted devices, which signoff's LVS drops, like the junction copies
+and the other dummies whose drain is their source. LVS matches ``sc1`` with
+all 183 devices of its schematic (68 capacitors and 115 MOS) and
+``sc1_bare`` with its 99 (62 capacitors and 37 MOS), each with 29 ports.
+
+Leakage twin
+~~~~~~~~~~~~
+
+The leakage twin of each half has 30 MOS devices and three 0.5 pF units. The
+devices with a clock on the gate or a diffusion on the plate or the input
+sit in row s1, between and beside the plate and DAC switches, so their clocks
+stay in that row's gate channel. The rest sits in three rows of its own, t1
+to t3, above the outer end of row s1, from 83.1 to 165.2 um from the centre
+line and from y = 262.8 to 319.9 um. The central rows s2 to s5 end 66 um from
+the centre line, so the two blocks are 17 um apart. The shared bias pair
+(``xtwin_bias_sink`` and ``xtwin_bias_diode``) sits on the centre line in
+rows s6 and s7, and twin_bias and vlift cross the cell in a channel of their
+own at the top, 3 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Each half, from the centre line outwards
+   * - s1, slots 27 and 28
+     - ``xtwin_up_copy_plate``, ``xtwin_down_copy_on`` (plate side)
+   * - s1, slots 29 to 36
+     - ``xdac_down_dummy`` beside ``xdac_down``, ``xdac_up_dummy`` beside
+       ``xdac_up``, ``xin_p_dummy`` beside ``xin_p``, ``xin_n`` beside
+       ``xin_n_dummy``
+   * - s1, slots 37 to 40
+     - ``xtwin_hold_p``, ``xtwin_hold_n``, ``xtwin_up_out_rst``,
+       ``xtwin_up_copy_input`` (input side)
+   * - t1
+     - down OTA (tail, reference input, twin input, diode load, output load),
+       83 to 119 um, then up OTA (output load, diode load, twin input,
+       reference input, tail), 128 to 165 um
+   * - t2
+     - down ``out_on``, output stack (bot, top), copy stack (bot, top), 86 to
+       123 um, then up ``out_on``, output stack (top, bot), copy stack (top,
+       bot), 131 to 151 um
+   * - t3
+     - the 0.5 pF units of twin_down, twin_ref and twin_up, centred at 98.3,
+       119.6 and 141.0 um, bottom plates on vss
+
+Each DAC dummy has the type, width, length and orientation of the switch
+beside it, with its drain on the outer side where the switch has the plate.
+The output stack and the copy stack of a follower are the same pair of
+devices moved along by two places, and all four gates sit on one track. The
+two inputs of each OTA stand side by side in the same orientation, and so do
+its two loads. Each input's drain faces the load that it feeds, which keeps
+the mirror and output nodes short.
+
+The twin nets of the devices in row s1 rise past that row's diffusion
+channel straight into the gate channel of t1 (the row's lift channel), and
+t2 takes its gates from the diffusion channel of t1. Nets of the down and up
+followers share tracks end to end where they do not overlap. The twin's own
+metal4 spines join its channels and land on row s1's vss, vdd and vbn tracks
+and on the top channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Distance from the centre line, um
+     - Twin spines
+   * - 80, 81, 83
+     - vss, vdd, vbn
+   * - 93, 99, 111, 122
+     - twin_down, twin_ref, twin_down_mirror, twin_down_copy
+   * - 134, 135, 136.5, 147
+     - twin_up_out, twin_up_mirror, twin_up, twin_up_copy
+   * - 187, 190
+     - twin_bias, vlift, down to t1 and t2 from the top channel
+
+The OTA outputs (twin_down_gate and twin_up_gate) set each follower's second
+pole. In the first drawing they carried 12.3 and 6.7 fF and the lowest
+follower margin fell to 49.9 deg (doc/failures/sc1_twin_gate_nodes.rst).
+The four 4 um stacks of the down follower are therefore generated with a
+short gate contact and without the via strip and gate bar (generator
+settings ``gate_to_polycont 0.14``, ``conn_gates 0``, ``polycov 10``,
+``viagate 0``, with ``place_device`` drawing the gate via). That brings the
+gate of each stack from 1.77 to 0.87 fF. The stacks stand 1.5 um apart and
+1 um above their gate track, the track below the gate track is left free,
+and a device with a gate node on its outer diffusion has its ring tapped on
+the inner corner. The gate nodes now carry 7.9 fF (down) and 5.9 fF (up)
+and the mirror nodes 3.9 and 5.0 fF.
+
+The coupling of the twin nets, from ``build/extracted/sc1.spice`` (``signoff
+extract signoff/int1.toml sc1``), is the same in both halves to 0.01 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - fF
+   * - twin_down or twin_up, to any phi, dac or rst net
+     - 0.003 at most (phi2d)
+   * - twin_ref, to phi1d and phi1db (its own hold switches)
+     - 0.038, 0.035
+   * - twin_down, twin_up or twin_ref, to sump, sumn, outp, outn, topp or topn
+     - 0
+   * - twin_down, twin_up, to their own plate
+     - 0.11, 0.16
+   * - twin_ref, to its own input (through the hold switches)
+     - 1.89
+   * - any twin net of one half, to a net of the other half
+     - 0
+   * - twin_bias to vlift
+     - 7.3
+
+The twin nodes carry 28.4 fF (twin_down) and 23.5 fF (twin_up) of wiring
+beside their 0.5 pF, twin_ref 29.6 fF and twin_bias 52.1 fF. The two copy
+nodes, which follow the plate, couple to it by 0.9 fF and to each twin node,
+twin_ref and gate node of their half by 0.21 fF at most.
+
+The follower margins come from ``signoff sim signoff/ishotdeltasigma.toml
+twin_loop --corner CORNER`` with and without ``--schematic``. Without it,
+here and below, the benches run on the netlists that signoff extracts from
+``bias``, ``ota1``, ``sc1`` and ``sc1_bare`` as drawn, with the down OTAs'
+mirrors at 0.15/0.18 um. At ss_cold the operating point does not converge and
+the bench fails (see *Leakage on the hold nodes*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - Schematic, ff_hot, deg
+     - Extracted, ff_hot, deg
+     - Schematic, ss_hot, deg
+     - Extracted, ss_hot, deg
+   * - down, p
+     - 75.01
+     - 68.07
+     - 90.05
+     - 89.69
+   * - up, p
+     - 86.84
+     - 78.32
+     - 88.64
+     - 80.97
+   * - down, n
+     - 71.30
+     - 62.17
+     - 92.74
+     - 92.14
+   * - up, n
+     - 86.26
+     - 76.83
+     - 88.65
+     - 84.88
+
+twin_pm (at least 55 deg) is met at ff_hot with 7 deg to spare, by the down
+follower of the negative half. With the first mirror (0.15/0.25 um) the
+drawn cell gave 55.1 deg there, and with no wiring at all on its gate node
+it would have reached 61.4 deg, so the mirror was shortened to lower the
+OTA's output resistance (*Leakage twin follower margin on the extracted
+sc1*). At tt the lowest margin is 88.7 deg.
+
+The leakage figures come from ``signoff sim signoff/ishotdeltasigma.toml
+int1_leak --corner ff_hot``, with and without ``--schematic``, which also
+runs the row's five fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ``int1_leak`` at ff_hot
+     - Schematic
+     - Extracted
+   * - leak_ratio
+     - 791
+     - 1516
+   * - charge on the plates without and with the twin, fC
+     - -3.154, -0.0040
+     - -3.139, -0.0021
+   * - follower offsets (down p, up p, down n, up n), mV
+     - -2.06, 2.46, -0.45, 3.43
+     - -2.06, 2.46, -0.46, 3.42
+   * - floors (down p, up p, down n, up n)
+     - 0.017, 0.020, 0.035, 0.011
+     - 0.017, 0.019, 0.034, 0.012
+   * - leak_ratio, five mismatch samples
+     - 1.87, 0.477, 0.052, 0.023, 0.155
+     - 0.049, 0.189, 0.200, 0.0030, 0.088
+
+The nominal figures of the two netlists agree. Both leave a residual charge of a few aF, so the
+ratio itself says no more than that the row's 10 is met. In the mismatch
+samples the followers' offsets reach tens of mV on the schematic and on the
+layout alike, and the ratio falls below 1. That is a matter of the
+followers' input pairs and mirrors, not of the drawing.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The coupling between the halves is the sum of the capacitors between each
+pair of nets in ``build/extracted/sc1.spice``, from ``signoff extract
+signoff/int1.toml sc1``. The first drawing had one array with the halves
+interleaved and a shared channel router, with every net on a track across the
+whole width (commit fff3c3f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - First drawing, fF
+     - Mirrored halves, fF
+   * - outp, outn
+     - 99.6
+     - 1.34
+   * - outp, sumn
+     - 66.2
+     - 0
+   * - outn, sump
+     - 49.5
+     - 0
+   * - sump, sumn
+     - 53.2
+     - 0.98
+   * - topp, topn
+     - 22.2
+     - 0
+   * - platep, platen
+     - 19.1
+     - 0
+
+What is left sits in the equalisers' own diffusion columns, and the leakage
+twin leaves every figure of this table as it was. Every figure of the
+positive half equals its negative partner's to 0.01 fF. Each summing node
+now carries 244 fF of wiring in all (392 fF before), 101 fF of it to vss, and
+each output 341 fF (535 fF before). The first drawing also coupled platen to
+sump by 35 fF, which is most of the input coupling that the model's charge
+fit sees (doc/model.rst). That coupling is gone, and each plate couples to its
+own summing node by 1.45 fF.
+
+The figures below come from ``signoff sim signoff/ishotdeltasigma.toml BENCH
+--corner CORNER`` with ``bias``, ``ota1``, ``sc1`` and ``sc1_bare``
+extracted. They were measured before the leakage twin, with the plate
+dummies of attempt 2. With the twin drawn, ``int1_loop`` at tt gives the same
+int1_pm (86.04 deg), int1_cm_pm (88.00 deg), unity gain (1.61 MHz) and
+summing nodes (0.202 to 0.726 V), and ``ota1_ac`` at tt the same ota1_gain
+(77.13 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - First drawing
+     - Mirrored halves
+   * - leak_ratio
+     - ``int1_leak``, ff_hot
+     - 0.891
+     - 0.887
+   * - leak_ratio, five mismatch samples
+     - ``int1_leak``, ff_hot
+     - 0.124 to 2.56
+     - 0.237 to 1.71
+   * - int1_pm, deg
+     - ``int1_loop``, tt
+     - 86.57
+     - 86.04
+   * - int1_cm_pm, deg
+     - ``int1_loop``, tt
+     - 87.89
+     - 88.00
+   * - differential unity gain in phase 1, MHz
+     - ``int1_loop``, tt
+     - 1.39
+     - 1.61
+   * - summing nodes, V
+     - ``int1_loop``, tt
+     - 0.231 to 0.693
+     - 0.202 to 0.726
+   * - summing nodes, V
+     - ``int1_loop``, ff_hot
+     - 0.140 to 0.680
+     - 0.106 to 0.716
+   * - state1, per period
+     - ``model``, tt
+     - 8.11e-4 (± 1.6e-5)
+     - 2.7e-5 (± 1.1e-5)
+   * - t1, d0
+     - ``model``, tt
+     - 0.1516, 0.1516
+     - 0.1505, 0.1505
+   * - sndr, dB
+     - ``model``, tt
+     - 91.2
+     - 93.6
+
+The first integrator's growth with its own state (state1) fell thirty-fold
+when the halves were parted, and what is left is within three standard
+errors of zero. The coupling between the halves was therefore its main
+cause. The leakage ratio moves by less than 1%. With less wiring on the
+summing nodes the loop is faster and the summing nodes swing further, as on
+the schematic. At ff_hot they still stay above the architecture's 0.1 V
+budget, by 6 mV instead of 40 mV. At the fast, hot crossings (``signoff sim
+signoff/crossings/crossings.toml int1_loop --corner ff_hot_low`` and
+``--corner ff_hot_slow_passives``) they dip to 0.069 V and 0.045 V, against
+0.095 V and 0.076 V on the first drawing. The pending item on the crossings'
+summing nodes is thus further from its budget than before.
 
 bias
 ----
@@ -283,17 +692,17 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - clean
      - 24 devices, 11 ports
    * - ``sc1``
-     - 245.2 x 393.0
-     - 96,354
-     - 2,690
+     - 380.4 x 336.5
+     - 127,986
+     - 2,218
      - clean
-     - 123 devices, 28 ports
+     - 183 devices, 29 ports
    * - ``sc1_bare``
-     - 245.2 x 387.0
-     - 94,883
-     - 2,560
+     - 365.9 x 317.6
+     - 116,195
+     - 1,594
      - clean
-     - 99 devices, 28 ports
+     - 99 devices, 29 ports
    * - ``bias``
      - 62.9 x 88.7
      - 5,576
@@ -311,8 +720,10 @@ What extraction changed
 
 In ``signoff/ishotdeltasigma.toml`` the drawn cells carry their ``layout``
 key, so every bench that includes them simulates the extracted netlists. The
-table below was measured before ``bias`` was drawn, with ``bias`` from its
-schematic (the ``bias`` section gives the tt figures with it extracted). The
+table below was measured on the first drawing of ``sc1`` and before ``bias``
+was drawn, with ``bias`` from its schematic (the ``bias`` section gives the
+tt figures with it extracted, and the ``sc1`` section those of the mirrored
+halves). The
 figures below come from ``signoff sim signoff/ishotdeltasigma.toml BENCH
 --corner CORNER`` (extracted) and the same command with ``--schematic``
 (schematic, which has no wire loads in the drawn cells). In each cell the
@@ -355,14 +766,13 @@ schematic figure comes first.
 Extraction leaves the OTA's DC gain unchanged. In the integrator loop it
 lowers the differential unity-gain frequency from 1.79 to 1.39 MHz in phase
 1 and from 1.22 to 0.96 MHz in phase 2 at tt, and the phase margins move by
-less than 1.1 degrees. In the extracted ``sc1`` the outputs carry 180 to
-190 fF to vss and the summing nodes about 115 fF, and the halves couple to
-each other by 50 to 100 fF (outp to outn, outp to sumn, sump to sumn). These
-nets have tracks side by side in most channels of the array, so a later pass
-should separate them. The extra summing-node capacitance divides the DAC
-step, so the summing nodes swing less on the layout. At ff_hot the schematic
-goes 15 mV below the architecture's 0.1 V budget, and the layout stays
-40 mV above it.
+less than 1.1 degrees. In that drawing of ``sc1`` the outputs carried 180 to
+190 fF to vss and the summing nodes about 115 fF, and the halves coupled to
+each other by 50 to 100 fF (outp to outn, outp to sumn, sump to sumn),
+because their tracks ran side by side in most channels of the array. The
+extra summing-node capacitance divides the DAC step, so the summing nodes
+swing less on the layout. At ff_hot the schematic goes 15 mV below the
+architecture's 0.1 V budget, and that drawing stayed 40 mV above it.
 
 The leakage ratio stays far below the row's 10 on both. At ff_hot, over the
 five mismatch samples, it lies between 0.034 and 1.30 on the schematic and

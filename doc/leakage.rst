@@ -5,14 +5,18 @@ Design
 ------
 
 At 125 C the off switches around the integrators leak enough to move the
-sampled charge, so every pass device on a hold node gets an off-state dummy
-beside it. The dummy is of the opposite type and has its drain on the same
-node. A PMOS dummy (gate and well at vdd) sits beside each NMOS switch, and
-an NMOS dummy (gate and body at vss) beside each PMOS switch. In sc1 the
+sampled charge. The sampling plates of sc1 carry a leakage twin (attempt 4
+below): every DAC switch on a plate has an off copy on a node that a
+follower holds at the plate's voltage, and a mirror returns the copy's
+current to the plate. Every other pass device on a hold node gets an
+off-state dummy beside it, of the opposite type and with its drain on the
+same node. A PMOS dummy (gate and well at vdd) sits beside each NMOS switch,
+and an NMOS dummy (gate and body at vss) beside each PMOS switch. In sc1 the
 dummy's source sits on the node too, so it carries junction current only
-(attempt 2 below). In sc2 the source goes to the gate's rail (attempt 1). The NMOS switch's drain junction takes current out of the node and
-the PMOS dummy's junction puts it back, and the other pair works the same way
-in reverse.
+(attempt 2 below). In sc2 the source goes to the gate's rail (attempt 1).
+The NMOS switch's drain junction takes current out of the node and the PMOS
+dummy's junction puts it back, and the other pair works the same way in
+reverse.
 
 The hold nodes in sc1 and where their dummies sit (sc2 uses the same scheme
 on its Cs2 and Cd2 plates, its top plates and its summing nodes):
@@ -25,7 +29,8 @@ on its Cs2 and Cd2 plates, its top plates and its summing nodes):
      - Dummies
    * - sampling plate (platep, platen)
      - input transmission gate (phi1d), DAC PMOS to vdd, DAC NMOS to vss
-     - one beside every switch, four per plate
+     - none on the plate; the leakage twin copies the two DAC switches and
+       the input gate's drains
    * - top plate of Cs1
      - NMOS to vcmi (phi1), transmission gate to the summing node (phi2)
      - one beside each device, three per plate
@@ -322,7 +327,8 @@ The ratio rises tenfold over attempt 1 (0.094 at ff_hot, and 0.070 at tt
 from the same day's run of the sc1 of attempt 1), and it sits just below 1,
 where the analysis puts every passive dummy.
 
-Attempt 2 is what sc1 now holds. With it, and with the first integrator
+Attempt 2 was what sc1 held until the twin came in, and its dummies stay on
+the top plates and summing nodes. With it, and with the first integrator
 extracted, the modulator bench at tt gives a ones fraction of 0.633 at
 +0.25 FS and 22.1 uW, against 0.633 and 22.0 uW for attempt 1 in the first
 cut, with no latch flips at any of the five inputs. In a comparison of our
@@ -365,23 +371,237 @@ A schematic modulator transient at tt with the doubled dummies (a scratch
 run with chgtol=1e-15, before the layout) gave 0.633 and 22.0 uW, no latch
 flips, and the counted bits of the loop equations for all 128 cycles.
 
-What the three attempts show
-----------------------------
+What the three attempts showed
+------------------------------
 
 The differential charge of the row is the part of the leakage that follows
 the held voltage. Every off transistor and every junction on the plate adds
 conductance of the same sign, so no passive dummy, rail-tied or
 junction-only, can reduce it, and the ratio stays at or below 1. The bare
 plate's own differential charge comes mostly from the channel currents of
-the DAC switches at Vgs = 0 and moves through zero under mismatch (-4.67 to
-+3.19 fC over the five samples), so the mismatch row needs a compensation
-that tracks each switch within a few mV of threshold, and several um^2 of
-gate on every device of the pair and its mirror.
+the DAC switches at Vgs = 0, which a compensation must return to the plate
+with the opposite sign. The records of the three attempts, each with its
+five mismatch samples, are *Leakage ratio with rail-tied dummies*, *Leakage
+ratio with junction-only dummies* and *Leakage ratio against the size of the
+junction-only dummies* among the design failures.
 
-The scheme that can reach a ratio of 10 is the mirrored replica of the
-architecture: a dummy matched to each plate switch sits on a replica node
-that a follower holds at the plate voltage, and its current returns to the
-plate with the opposite sign through a mirror. It adds a follower and a bias
-branch, and such a change needs an independent review before it is built,
-which has not taken place. It is not built. sc1 keeps attempt 2, which reads
-best, and both leakage rows stay on the pending list with their figures.
+Attempt 4: the leakage twin
+---------------------------
+
+Each DAC switch of a plate has an off copy of the same type, width and
+length beside it, with gate, source and body at that switch's rail, but
+with its drain on a twin node instead of the plate. A follower holds each
+twin node at the plate's voltage, so the copy carries the switch's current.
+The follower's output stack is the only other device that drives the twin
+node, so in steady state it carries exactly that current, and a second stack
+on the same gate (the copy stack) returns it to the plate. The down twin node
+holds the copy of the DAC NMOS and its follower drives PMOS stacks from vdd.
+The up twin node holds the copy of the DAC PMOS and its follower drives NMOS
+stacks to vlift. Beside each copy sits a junction copy of the input gate's
+drain of the same type, with source and drain on the twin node, so that the
+input gate's junction current is returned as well.
+
+.. list-table:: Leakage twin of one plate (sc1 has two, and sc1_bare none)
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Sizes (um)
+   * - copies and junction copies
+     - xdac_down_dummy, xdac_up_dummy, xin_n_dummy, xin_p_dummy
+     - 0.15/0.13, 0.3/0.25, 0.75/0.13, 1/0.25
+   * - twin node capacitors
+     - xtwin_down_cap, xtwin_up_cap
+     - 0.5 pF cmim each
+   * - reference hold
+     - transmission gate (phi1d), 0.5 pF cmim
+     - 0.15/0.13 and 0.15/0.25
+   * - down follower
+     - PMOS output and copy stacks, each through an always-on NMOS; OTA with
+       NMOS inputs and PMOS mirror, 30 nA tail from vbn
+     - stacks 2 x 0.15/4, inputs 1/2, mirror 0.15/0.25, tail 0.32/10
+   * - up follower
+     - NMOS output and copy stacks to vlift; output path through an always-on
+       NMOS and a reset switch to the input; copy path to the plate, or in
+       phase 2 to the input; OTA with PMOS inputs and NMOS mirror
+     - stacks 2 x 0.15/0.13, switches 0.15/0.13, inputs 1/2, mirror
+       0.15/0.13, tail 1/10
+   * - shared bias
+     - NMOS from vbn into a PMOS diode for the up followers' tails
+     - 0.32/10 and 1/10
+
+The plan was built as the architecture describes it, with the changes below,
+each found in a run and each with its note among the design failures. A
+fresh review of the changes is in *Design review findings*.
+
+- The NMOS stacks have their sources on vlift, 0.1 VDD from a tap of the
+  reference divider. Two stacked minimum NMOS on vss still carried 0.57 of
+  the PMOS copy's current at ff_hot.
+- Each follower's reference is the input terminal, held by a transmission
+  gate while phi1d is high, not the plate. A follower that tracks the plate
+  must be frozen while the plate sits at a rail, and a frozen gate drifts by
+  volts in a phase at 125 C (*Leakage twin frozen by holding its gates*).
+  The input terminal itself carries the plate's charging spike at the start
+  of phase 1 (*Leakage twin reference disturbed at the start of phase 1*).
+- The up copy's current goes to the input in phase 2, because a plate below
+  vlift makes the copy conduct backwards (*Leakage twin copy conducting
+  backwards into the plate*).
+- The junction copies of the input gate (*Leakage twin left the input
+  gate's junctions on the plate*).
+- The down follower has no PMOS switches in its paths (*Leakage twin down
+  follower lost at ss_hot to PMOS switch junctions*).
+- The junction-only dummies of attempt 2 left the plates.
+
+Figures
+~~~~~~~
+
+From ``signoff sim signoff/ishotdeltasigma.toml int1_leak --corner CORNER``
+and ``twin_loop`` on the extracted layout (``bias``, ``ota1``, ``sc1`` and
+``sc1_bare`` as drawn), sources of commit 6237b26. The offsets are the twin node against its plate, at 0.75 VDD
+(p) and 0.25 VDD (n). Each floor is the output stack's current with its gate
+at the off rail, over its copy's current, both at the plate's hold voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - leak_ratio
+     - 5.47
+     - 0.004 (not settled)
+     - 362
+     - 1516
+   * - offsets down p, up p, down n, up n (mV)
+     - 10.3, -4.5, 7.0, -5.0
+     - -206, -778, 160, -241 (not settled)
+     - 13.0, -1.3, 13.4, -0.6
+     - -2.1, 2.5, -0.5, 3.4
+   * - floors down p, up p, down n, up n
+     - 0.014, 0.030, 0.081, 0.010
+     - 0.003, 2.13, 0.96, 0.54
+     - 0.19, 0.009, 0.72, 0.003
+     - 0.017, 0.019, 0.034, 0.012
+   * - twin_loop phase_margin_deg
+     - 88.7
+     - no DC operating point
+     - 81.0
+     - 62.2
+   * - followers' supply current (uA)
+     - 0.136
+     -
+     - 0.128
+     - 0.287
+
+On the schematic the same benches gave 791 at ff_hot with offsets under
+3.5 mV and 71.3 deg of follower margin. The drawn cell loses 9 deg of it to
+the wiring on the followers' gate nodes (*Leakage twin follower margin on the
+extracted sc1*).
+
+At ff_hot the ratio is far above the row's 10 and the budget's 20, and the
+offsets are under 3.5 mV. At tt the bare plate's differential charge is
+only 0.008 fC and the ratio is set by the followers' offsets and their input
+gates' tunnelling current on the twin nodes. The floors meet the tenth of
+the budget at ff_hot and tt. At ss_hot the down
+stacks' floor is the PMOS drain's own gate-edge junction current, about
+11 pA at 125 C at the minimum width, against 13 to 20 pA of NMOS copy, and
+no length changes it. At ss_cold every twin current is a few fA, of the
+order of the junction currents and of the 1 fS that the PSP model puts from
+drain to source in every device. The operating point does not converge
+there, ngspice falls back to a transient one and the leakage bench says so,
+and twin_loop fails at that corner because an AC run needs a DC solution.
+The followers then sit at their rails and their copies at their floors, a
+few fA per plate.
+
+In operation the twin matters in phase 1, when the DAC switches' current
+flows through the input gate and the source, and sets the error of the
+voltage sampled on Cs1. In a scratch transient of one plate at ff_hot (ideal
+switches for the input gate and the DAC, 49 kOhm and 1.5 pF), the copies were
+within 1 % of their dummies at the end of phase 1 after either bit, and the
+sampled error was +0.4 to +1.2 uV at 0.25, 0.5 and 0.75 VDD of input,
+against -38 to +0.7 uV without the twin.
+
+Mismatch
+~~~~~~~~
+
+The kit's mismatch model gives the threshold a spread of
+A_VT / sqrt(W L), with A_VT = 3.9 mV um for sg13_lv_nmos and 2.2 mV um for
+sg13_lv_pmos, and adds 4 nm of width and 2 nm of length. The DAC NMOS and
+its copy (0.15/0.13 um) therefore each have a sigma Vt of 27.9 mV, and the
+DAC PMOS and its copy (0.3/0.25 um) 8.0 mV. At ff_hot a gate shift of one
+sigma changes the NMOS's off current by a factor of 1.75 or 0.57, so
+sigma(ln I) = 0.56, and the PMOS's by 0.16.
+
+The bare plate's differential charge is the difference of four such
+currents over the hold: 1.93 and 1.25 nA of NMOS, 1.16 and 1.27 nA of PMOS
+at ff_hot. With a lognormal spread of 0.56, each NMOS current has a standard
+deviation of 0.71 of its value, and the four together give 1.66 nA, or
+5.5 fC over 3.33 us, against a nominal -3.15 fC. The five fixed-seed samples
+of the leakage bench gave -4.67 to +3.19 fC (standard deviation 2.9 fC) on
+the schematic of attempt 2, -11.0 to +1.13 fC (4.8 fC) on its extracted
+layout, and +10.2, -7.20, +0.24, -0.15 and -2.48 fC (6.4 fC) on the
+schematic with the attempt 4 bench, which draws the bias and reference
+devices as well. Five samples know a spread only to about 35 %, so these
+agree with the estimate. The same bench on the extracted layout of attempt 4
+gave only -0.81, -1.16, +1.46, +0.05 and -0.75 fC (1.1 fC), which five
+samples of a 5.5 fC spread would give less than once in a hundred runs. We
+have not found why. The charge changes sign between samples in every set.
+
+A copy draws its own threshold, so with the twin each plate keeps the
+difference of a switch and its copy, of a copy stack and its output stack
+(2 x 0.15/0.13 um on the up side), and the followers' offsets times the
+switches' conductance. Each of the first two is as large as the bare charge.
+The attempt 4 samples at ff_hot on the extracted layout confirm it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Bare Qp - Qn (fC)
+     - With the twin (fC)
+     - leak_ratio
+   * - nominal
+     - -3.14
+     - -0.0021
+     - 1516
+   * - 1
+     - -0.81
+     - -16.5
+     - 0.049
+   * - 2
+     - -1.16
+     - +6.11
+     - 0.189
+   * - 3
+     - +1.46
+     - -7.31
+     - 0.200
+   * - 4
+     - +0.05
+     - +16.8
+     - 0.0030
+   * - 5
+     - -0.75
+     - -8.49
+     - 0.088
+
+In these samples the followers' offsets reach 6 to 33 mV. The up OTAs'
+minimum NMOS mirrors (0.15/0.13 um, sigma Vt 28 mV), which set the nominal
+offset at ff_hot, make most of it. A larger mirror would lower the offset
+under mismatch, but the residual of each switch against its copy, which no
+follower can remove, stays as large as the bare charge.
+
+A ratio of 10 over mismatch needs a switch and its copy to match within
+about 5 %. With sigma(ln I) = 0.56 x sqrt(0.0195 um^2 / A) for each device,
+the pair's difference is 5 % at A = 2 x 0.56^2 x 0.0195 / 0.05^2 = 4.9 um^2
+of gate on each, and the same again for every stack and its copy. At the DAC
+NMOS's own W/L that is 2.4/2.1 um. The kit's NMOS threshold falls with
+length (see the table above), and such a switch leaks 54 nA at ff_hot with
+0.99 V across it (scratch run of a 2.47/2.47 um NMOS), 28 times the 1.93 nA
+of the 0.15/0.13 um switch. A long, narrow switch of the same area
+(0.61/10 um) leaks 5.0 nA but has 19 times the on-resistance. Either makes
+the leakage in operation worse, so the mismatch row stays out of reach. Its
+record names the three attempts' notes, and it stays on the pending list with
+its best figure.

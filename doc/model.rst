@@ -56,9 +56,10 @@ layouts and the other blocks their schematics. Nothing is cached.
        (scripts/noise_sequence.py). See Noise below.
 
 The charge fit has one more term, the step of the input in mid phase 2 times
-a coefficient. The bench steps the input there, and about 50 fF of
-extracted coupling from the input to the summing nodes carries it in. A
-slow input never shows it, so the model leaves it out. The fit also prints
+a coefficient. The bench steps the input there, and the coupling of each
+plate to its own half's summing node carries it in (1.5 fF in the mirrored
+sc1, 35 fF across the halves in the first drawing). A slow input never shows
+it, so the model leaves it out. The fit also prints
 the standard error of each term.
 
 The leakage of the operating sequence reaches the model through the charge
@@ -187,14 +188,24 @@ copy) give 0 at ss_cold, ss_hot and ff_hot.
 SNDR is set by noise at every corner. The worst corner is ss_hot, where
 OTA1's flicker (9.3 µV in band) is the largest part.
 
-The first integrator's step grows with its own state, s1 = 7e-4 to 1e-3 of
-y1 per period, which puts the integrator's pole at about 1.001 instead of
-below 1. The OTA's finite gain (e1) and the summing-node leakage pull the
-other way, by less than 1e-4. The extracted sc1 couples its halves by 50 to
-100 fF (see doc/layout.rst), which is the likely cause. It is not
-established, and the term is taken as measured. Its effect on the
-in-band noise is small, because the pole sits well inside the band edge
-(6e-3 rad).
+In the first drawing of sc1 the first integrator's step grew with its own
+state, s1 = 7.5e-4 to 1.05e-3 of y1 per period, which put the integrator's
+pole at about 1.001 instead of below 1. The cause was a switched-capacitor
+path across the halves. The top plate of Cs1 on one half (topp) ran beside
+the CMFB refresh plate of the other half (refresh_out_n), 16.5 fF. That plate
+sits at vcm in phase 1 and at outn in phase 2, when topp joins sump, so each
+period it puts about 16.5 fF x y1 / 2 on the summing node with the sign of
+positive feedback. With the schematic sc1 the model bench at tt gave
+s1 = 2.6e-5 +- 0.7e-5. With the six largest couplings between the halves
+of the extracted cell added (outp-outn, outp-sumn, outn-sump, sump-sumn,
+topp-topn, platep-platen, 20 to 100 fF) it gave 1.0e-5, and with the
+16.5 fF alone 8.5e-4, against 8.3e-4 with only sc1 extracted (scratch copies
+of the sources of commit fff3c3f, ``signoff sim`` of ``model`` at tt). The
+mirrored sc1 keeps every net of a half within that half, and s1 is now
+2.0e-5 +- 1.4e-5 at tt, -2.0e-5 +- 3.2e-5 at ss_cold, 2.0e-4 +- 2.0e-4 at
+ss_hot and 4.9e-5 +- 1.4e-4 at ff_hot (CI run of 069ef3b), within one or two
+standard errors of zero. The OTA's finite gain (e1) and the summing-node
+leakage pull the other way, by less than 1e-4.
 
 At the hot corners the fit leaves 1.1e-4 FS per cycle, ten times more than
 at tt. This is what limits how well the charge run resolves the

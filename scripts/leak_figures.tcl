@@ -14,8 +14,21 @@ proc leak_figures {directory} {
         charge_dummies_fc [expr {$full * 1e15}] hold_us [expr {$hold * 1e6}]]
 }
 
+# A note when the operating point came from ngspice's transient fallback,
+# whose end state is no DC solution, so that the twin figures are not settled
+proc leak_note {directory} {
+    if {[string match "*Transient op started*" [measure::log_text $directory]]} {
+        return "note: the operating point did not converge and ngspice fell back to a transient one, so the twin nodes start unsettled at this corner"
+    }
+    return ""
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     foreach {name value} [leak_figures $env(SIGNOFF_DIR)] {
         measure::figure $name $value
+    }
+    set note [leak_note $env(SIGNOFF_DIR)]
+    if {$note ne ""} {
+        puts $note
     }
 }

@@ -23,8 +23,9 @@ namespace eval model_blocks {
     variable seed 12345
 }
 
-# A deck from a template whose marker line takes the corner's header and netlist
-proc model_blocks::write_deck {template path} {
+# A deck from a template whose marker line takes the corner's header and
+# netlist, or another netlist in its place
+proc model_blocks::write_deck {template path {netlist ""}} {
     variable root
     set handle [open [file join $root $template] r]
     set lines [split [read $handle] \n]
@@ -33,7 +34,10 @@ proc model_blocks::write_deck {template path} {
     set found 0
     foreach line $lines {
         if {$line eq "* corner header and netlist"} {
-            lappend deck ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+            if {$netlist eq ""} {
+                set netlist $::env(SIGNOFF_NETLIST)
+            }
+            lappend deck ".include $::env(SIGNOFF_HEADER)" ".include $netlist"
             set found 1
         } else {
             lappend deck $line
@@ -335,8 +339,8 @@ proc model_blocks::charge_figures {folder tables} {
     set steps1 {}
     set rows2 {}
     set steps2 {}
-    # An input step in mid phase 2 couples into the summing nodes (about
-    # 50 fF in the extracted sc1), so the fit takes a term in the step as
+    # An input step in mid phase 2 couples into the summing nodes through
+    # the plates' wiring, so the fit takes a term in the step as
     # well. The model leaves it out, since its input moves by far less than
     # a level from one cycle to the next.
     set plan [plan]

@@ -526,6 +526,14 @@ test leak-4 {a garbled table fails} -body {
     leak_figures [file join $cases leak_garbled]
 } -returnCodes error -match glob -result {*not a number*}
 
+test leak-5 {an operating point from the transient fallback is noted} -body {
+    leak_note [file join $cases leak_fallback]
+} -match glob -result {note: the operating point did not converge*}
+
+test leak-6 {a settled operating point gives no note} -body {
+    leak_note [file join $cases leak_settled]
+} -result {}
+
 test figure-1 {a figure that is not a number fails} -body {
     measure::figure ones_fraction ""
 } -returnCodes error -match glob -result {*not a number*}

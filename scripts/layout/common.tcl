@@ -24,17 +24,18 @@ proc label_position {name} {
     return [lrange [box values] 0 1]
 }
 
-# generator cell for one device, with its terminal positions
-proc device {type w l nf} {
+# generator cell for one device, with its terminal positions. Options
+# override the generator settings below.
+proc device {type w l nf {options {}}} {
     global generated top
-    set key [list $type $w $l $nf]
+    set key [list $type $w $l $nf $options]
     if {[dict exists $generated $key]} {
         return [dict get $generated $key]
     }
     # The wider gate contact and guard ring distances clear the kit's
     # maximal deck (pSD.i, pSD.j) and the metal1 spacing of 0.15 um devices.
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf \
-        guard 1 topc 0 botc 1 conn_gates 1 gate_to_polycont 0.40 set_y_to_guard 0.52]
+        guard 1 topc 0 botc 1 conn_gates 1 gate_to_polycont 0.40 set_y_to_guard 0.52 {*}$options]
     load $cell
     select top cell
     set bbox [box values]
@@ -76,6 +77,84 @@ proc capacitor {w} {
     return $info
 }
 
+# A device centred on x with its bottom edge at y, and where its diffusion
+# columns, gate contact and ring corners landed
+proc place_device {type w l nf x y {options {}}} {
+    global ring_inset
+    set info [device $type $w $l $nf $options]
+    lassign [dict get $info bbox] left bottom right top
+    set origin_x [snap [expr {$x - ($left + $right) / 2.0}]]
+    set origin_y [snap [expr {$y - $bottom}]]
+    box 0 0 0 0
+    getcell [dict get $info cell] child 0 0 parent ${origin_x}um ${origin_y}um
+
+    set columns {}
+    for {set column 0} {$column <= $nf} {incr column} {
+        lappend columns [expr {$origin_x + [dict get $info column_x] + $column * [dict get $info column_pitch]}]
+    }
+    set column_y [expr {$origin_y + [dict get $info column_y]}]
+    set gate_x [expr {$origin_x + [dict get $info gate_x]}]
+    set gate_y [expr {$origin_y + [dict get $info gate_y]}]
+
+    # Single-finger contact pads are under the metal1 minimum area
+    if {$nf == 1} {
+        rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.25}] [expr {$gate_x + 0.15}] $gate_y
+        if {$w < 0.6} {
+            foreach column_x $columns {
+                rect metal1 [expr {$column_x - 0.15}] $column_y [expr {$column_x + 0.15}] [expr {$column_y + 0.3}]
+            }
+        }
+    }
+
+    # a gate contact drawn without the generator's via strip
+    if {[dict exists $options viagate] && [dict get $options viagate] == 0} {
+        via via1 $gate_x $gate_y
+    }
+
+    return [dict create columns $columns column_y $column_y gate_x $gate_x gate_y $gate_y \
+        ring_left [expr {$origin_x + $left + $ring_inset}] \
+        ring_right [expr {$origin_x + $right - $ring_inset}] \
+        ring_y [expr {$origin_y + $top - $ring_inset}] height [expr {$top - $bottom}]]
+}
+
+# A cmim unit centred on (x, y). Its top plate leaves through a TopMetal1 tab
+# onto a metal5 island above the bottom plate, 3 um from the centre on the
+# side that side (1 or -1) points to, and the bottom plate is taken 3 um to
+# the other side. Both drop to metal3 pads through stacked vias.
+proc place_unit {w x y side} {
+    set info [capacitor $w]
+    set x [snap $x]
+    set y [snap $y]
+    box 0 0 0 0
+    getcell [dict get $info cell] child 0 0 parent ${x}um ${y}um
+    set plate [dict get $info plate]
+
+    set bottom_x [expr {$x - 3.0 * $side}]
+    set bottom_y [expr {$y + $plate - 0.4}]
+    set top_x [expr {$x + 3.0 * $side}]
+    set island_y [expr {$y + $plate + 1.04}]
+    rect metal6 [expr {$top_x - 0.82}] [expr {$y + [dict get $info top_metal] - 1.0}] \
+        [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
+    rect via5 [expr {$top_x - 0.63}] [expr {$island_y - 0.63}] [expr {$top_x + 0.63}] [expr {$island_y + 0.63}]
+    foreach {via_x via_y} [list $bottom_x $bottom_y $top_x $island_y] {
+        rect metal3 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
+        rect metal4 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
+        via via4 $via_x $via_y
+        via via3 $via_x $via_y
+    }
+    return [dict create bottom [list $bottom_x $bottom_y] top [list $top_x $island_y]]
+}
+
+# metal2 stub from a terminal at (x, y) to a metal3 track at track_y
+proc stub {x y track_y} {
+    if {$track_y > $y} {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$track_y + 0.145}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] [expr {$track_y - 0.145}] [expr {$x + 0.1}] $y
+    }
+    via via2 $x $track_y
+}
+
 proc unique {items} {
     set result {}
     foreach item $items {
@@ -105,28 +184,9 @@ set cap_slot 19.4
 
 proc place_capacitor {x y w top bottom channel} {
     global cap_slot terminals
-    set info [capacitor $w]
-    set center_x [snap [expr {$x + $cap_slot / 2.0}]]
-    set center_y [snap [expr {$y + $cap_slot / 2.0}]]
-    box 0 0 0 0
-    getcell [dict get $info cell] child 0 0 parent ${center_x}um ${center_y}um
-    set plate [dict get $info plate]
-
-    set bottom_x [expr {$center_x - 3.0}]
-    set bottom_y [expr {$center_y + $plate - 0.4}]
-    set top_x [expr {$center_x + 3.0}]
-    set island_y [expr {$center_y + $plate + 1.04}]
-    rect metal6 [expr {$top_x - 0.82}] [expr {$center_y + [dict get $info top_metal] - 1.0}] \
-        [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
-    rect via5 [expr {$top_x - 0.63}] [expr {$island_y - 0.63}] [expr {$top_x + 0.63}] [expr {$island_y + 0.63}]
-    foreach {via_x via_y} [list $bottom_x $bottom_y $top_x $island_y] {
-        rect metal3 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
-        rect metal4 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
-        via via4 $via_x $via_y
-        via via3 $via_x $via_y
-    }
-    lappend terminals [list $bottom $channel $bottom_x $bottom_y plate]
-    lappend terminals [list $top $channel $top_x $island_y plate]
+    set unit [place_unit $w [expr {$x + $cap_slot / 2.0}] [expr {$y + $cap_slot / 2.0}] 1]
+    lappend terminals [list $bottom $channel {*}[dict get $unit bottom] plate]
+    lappend terminals [list $top $channel {*}[dict get $unit top] plate]
     return [expr {$x + $cap_slot + 1.6}]
 }
 

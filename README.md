@@ -8,7 +8,9 @@ sg13_lv devices, clocked at 150 kHz with an oversampling ratio of 512, followed
 by a sinc3 decimator. Hot hold nodes leak, so every pass gate and every
 current-carrying device on a high-impedance node has an off-state dummy beside
 it, and each OTA's input pair has a dummy whose current is mirrored by four
-into its tail.
+into its tail. On the sampling plates a leakage twin does this actively: an
+off copy of each DAC switch sits on a node that a follower holds at the
+input's voltage, and a mirror returns the copy's current to the plate.
 
 ```
             +--------+     +--------+     +------------+
@@ -37,10 +39,10 @@ the testbenches include.
 | Cell | Contents |
 |---|---|
 | `bias` | mirrors of the 2 µA bench current, cascode bias voltages |
-| `reference` | rhigh divider for vcm and vcmi, cmim decoupling |
+| `reference` | rhigh divider for vcm, vcmi and vlift (0.1 VDD), cmim decoupling |
 | `clockgen` | non-overlapping phases, delayed phases, complements, rstb |
 | `ota1`, `ota2` | folded-cascode OTAs with PMOS input pairs and their leakage dummies |
-| `sc1`, `sc1_bare` | first-integrator capacitors, switches, reset and dynamic CMFB; `sc1_bare` without dummies |
+| `sc1`, `sc1_bare` | first-integrator capacitors, switches, reset and dynamic CMFB, and the leakage twin of each sampling plate; `sc1_bare` without dummies or twin |
 | `sc2` | second-integrator capacitors (Cs2, Cd2, Ci2), switches, reset, CMFB, dummies |
 | `comparator` | StrongARM with decision lock, SR latch, reset-gated enable |
 | `dacdrive` | DAC switch controls from the bit and phi2d |
@@ -69,26 +71,30 @@ OpenROAD flow set-up is in `flow/`.
 ## Results
 
 Rows of the specification at the four corners, from the clean-clone CI run
-of commit e4052a7 (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
+of commit 069ef3b (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
 `bias`, `ota1`, `sc1` and `sc1_bare` are their extracted layouts and every
 other block is its schematic. `signoff sim signoff/ishotdeltasigma.toml BENCH
 --corner CORNER` gives the same figures. The source column says whether a
-figure comes from the transistors or from the model.
+figure comes from the transistors or from the model. signoff's table says
+"met on the schematic" for every row whose bench still holds an undrawn
+block. That includes leak_ratio, whose bench takes vlift from the
+`reference` cell.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | ones, +0.25 FS | 0.595 to 0.655 | 0.633 | 0.633 | 0.625 | 0.625 | transistors | `modulator` |
-| power (tt) | at most 75 µW | 22.1 | 18.3 | 19.9 | 27.6 | transistors | `modulator` |
+| power (tt) | at most 75 µW | 22.3 | 18.4 | 20.0 | 28.0 | transistors | `modulator` |
 | ota1_gain | at least 60 dB | 77.1 | 79.1 | 69.4 | 71.9 | transistors | `ota1_ac` |
-| int1_pm | at least 55° | 86.6 | 87.2 | 86.9 | 86.4 | transistors | `int1_loop` |
-| int1_cm_pm | at least 55° | 87.9 | 85.0 | 88.0 | 87.9 | transistors | `int1_loop` |
+| int1_pm | at least 55° | 86.0 | 86.8 | 86.5 | 85.8 | transistors | `int1_loop` |
+| int1_cm_pm | at least 55° | 88.0 | 85.7 | 88.2 | 88.0 | transistors | `int1_loop` |
 | int2_pm | at least 55° | 83.7 | 84.0 | 84.2 | 83.2 | transistors | `int2_loop` |
 | int2_cm_pm | at least 55° | 83.7 | 81.1 | 83.9 | 84.3 | transistors | `int2_loop` |
-| leak_ratio (ff_hot) | at least 10 | | | | 0.891, unmet | transistors | `int1_leak` |
-| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.124 to 2.56, unmet | transistors | `int1_leak`, five samples |
-| sndr, -6 dBFS | at least 80 dB | 91.2 | 93.8 | 88.5 | 89.9 | model | `model` |
-| sndr_stretch | at least 88 dB (stretch) | 91.2 | 93.8 | 88.5 | 89.9 | model | `model` |
-| model_agreement | at most 0.03 | 0.0078 | 0 | 0 | 0 | model and transistors | `modulator` |
+| leak_ratio (ff_hot) | at least 10 | | | | 1516 | transistors | `int1_leak` |
+| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.0030 to 0.200, out of reach | transistors | `int1_leak`, five samples |
+| twin_pm | at least 55° | 88.7 | no DC operating point, open | 81.0 | 62.2 | transistors | `twin_loop` |
+| sndr, -6 dBFS | at least 80 dB | 93.2 | 93.7 | 88.9 | 93.2 | model | `model` |
+| sndr_stretch | at least 88 dB (stretch) | 93.2 | 93.7 | 88.9 | 93.2 | model | `model` |
+| model_agreement | at most 0.03 | 0.0078 | 0.0078 | 0 | 0 | model and transistors | `modulator` |
 | decimator_bench | 0 failures | 0 of 509 words | | | | RTL and model | `decimator` |
 | decimator_reset | 0 unknown outputs | 0 | | | | RTL | `decimator` |
 | flow_violations | 0 | 0 | | | | routed decimator | `decimator_flow` |
@@ -96,8 +102,8 @@ figure comes from the transistors or from the model.
 | slack_fast | at least 0 ns | 0.112 (hold) | | | | routed decimator | `decimator_flow` |
 
 At tt, model_agreement covers all five inputs. At the other corners CI
-runs +0.25 FS alone, so it compares one input there. Design runs with all
-five inputs read 0 at ss_cold, ss_hot and ff_hot (see below). The
+runs +0.25 FS alone, so it compares one input there. The leakage twin's
+followers, floors and offsets at every corner are in `doc/leakage.rst`. The
 decimator's setup slack is 3328 ns at the slow corner and 3331 ns at the
 fast one. Routed, the decimator has 1978 cells in 29,831 µm².
 
@@ -105,9 +111,12 @@ Figures with no row. The five fractions, the latch flips, the model's
 fractions and the OTA1 output common mode at ss_cold, ss_hot and ff_hot come
 from design runs of the `modulator` bench with all five inputs at every
 corner (`signoff sim`, the sources of commit 3c3a9d5 but for the input
-list). CI runs the five inputs at tt alone, because all twenty transients
-took CI over its CPU budget. The model's noise figures are estimates from
-.noise plus kT/C (`model` bench, CI run of e4052a7).
+list), before the leakage twin and the mirrored sc1. CI runs the five inputs
+at tt alone, because all twenty transients took CI over its CPU budget. The
+model's noise figures are estimates from .noise plus kT/C (`model` bench,
+CI run of e4052a7). The first integrator's growth per period (state1 of the
+model's fit) is from the CI run of 069ef3b, and before the halves of sc1
+were separated from design runs of the same bench on commit fff3c3f.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -116,19 +125,21 @@ took CI over its CPU budget. The model's noise figures are estimates from
 | OTA1 output common mode, counted cycles, V | 0.535 to 0.603 | 0.494 to 0.546 | 0.430 to 0.542 | 0.459 to 0.655 |
 | OTA1 input noise, 1 to 146.5 Hz, µV rms | 7.58 | 6.75 | 9.27 | 8.60 |
 | OTA1 input noise density at 1 Hz, µV/√Hz | 3.40 | 3.02 | 4.15 | 3.85 |
-| summing nodes at the 1.5 FS DAC step, V | 0.231 to 0.693 | 0.217 to 0.635 | 0.167 to 0.579 | 0.140 to 0.680 |
+| summing nodes at the 1.5 FS DAC step, V (CI run of 069ef3b) | 0.202 to 0.726 | 0.192 to 0.664 | 0.144 to 0.604 | 0.106 to 0.716 |
 | c2, d2 of the second integrator | 0.1499, 0.0449 | 0.1499, 0.0449 | 0.1499, 0.0449 | 0.1495, 0.0448 |
 | model's ones at the same five inputs, no noise | 0.258, 0.383, 0.508, 0.633, 0.750 | 0.258, 0.383, 0.508, 0.633, 0.750 | 0.258, 0.375, 0.508, 0.625, 0.750 | 0.258, 0.383, 0.500, 0.625, 0.750 |
 | model noise in band: kT/C, OTA1, total, µV rms | 4.65, 8.40, 9.59 | 4.10, 7.45, 8.50 | 5.35, 10.17, 11.49 | 5.35, 9.56, 10.96 |
+| first integrator state1 per period, before | 8.1e-4 ± 1.6e-5 | 7.5e-4 ± 1.2e-5 | 9.6e-4 ± 2.3e-4 | 1.05e-3 ± 2.2e-4 |
+| first integrator state1 per period, after | 2.0e-5 ± 1.4e-5 | -2.0e-5 ± 3.2e-5 | 2.0e-4 ± 2.0e-4 | 4.9e-5 ± 1.4e-4 |
 
 Planted faults, each a patch in `tests/faults/` that `signoff` applies to a
-copy (CI run of e4052a7):
+copy (CI run of 069ef3b):
 
 | Patch | What it does | Caught by |
 |---|---|---|
 | `bias_vbpc_diode_inverted` | the vbpc diode of `bias` drawn and netlisted with W and L exchanged | `ota1_gain`, 55.8 dB at ss_hot |
 | `int1_dummy_drain_open` | an ota1 output dummy's drain left off outp in the layout | `lvs:ota1` in `int1` |
-| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area | `sndr`, -10.8 to -5.9 dB |
+| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area | `sndr`, -1.0 to 66.3 dB |
 | `decimator_comb_wrong_delay` | the second comb subtracts the first comb's delay register | `decimator_bench`, 509 of 509 words |
 
 ## Cost
@@ -139,7 +150,9 @@ thread. ngspice's rusage on this machine reports elapsed time only, so the
 bench takes each run's CPU time from the shell's `times` and its time points
 from ngspice's `rusage tranpoints`. The figures below are the mean of the
 five runs of each corner, run one corner at a time with three other
-one-thread benches beside them on an 8-thread machine.
+one-thread benches beside them on an 8-thread machine, before the leakage
+twin. With it, single schematic runs alone took 517 points a cycle and
+7.36 CPU minutes at ff_hot, and 560 and 7.88 at ss_cold.
 
 | Corner | Time points per cycle | ms per point | CPU minutes per transient |
 |---|---|---|---|
@@ -158,24 +171,28 @@ give it, so the bench now runs the five inputs at tt only.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners, each corner with the model's block simulations | about 8 min a transient run alone, 10.2 to 10.7 in CI; block simulations 3 to 4.5 min |
+| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners, each corner with the model's block simulations | 7.4 to 7.9 min a transient run alone (schematic, with the leakage twin), 10.8 to 11.0 in CI; block simulations 4 to 5 min |
 | `model` | 4 corners, and 4 more for the planted Cd2 fault | static deck 11 to 19 s, charge run 2.9 min alone and 4.1 to 4.5 in CI, model and spectrum about 10 s |
-| `int1_loop` | 4 corners | 2.2 to 3.0 min |
+| `int1_loop` | 4 corners | 4.7 min at tt alone (2.2 to 3.0 before the leakage twin) |
 | `int2_loop` | 4 corners | 2.6 to 3.5 min |
 | `ota1_ac` | 4 corners, and 4 more for the planted bias fault, and 4 in `int1` | 8 to 14 s |
-| `int1_leak` | 4 corners with 5 mismatch samples each | 9 to 17 s |
+| `int1_leak` | 4 corners, ff_hot with 5 mismatch samples | 28 s at ff_hot with its samples |
+| `twin_loop` | 4 corners | 5 to 10 s |
 | `decimator` | once, and once more for the planted comb fault | 7 to 10 s |
 | `decimator_flow` | once | 6.6 min (4 min of wall time, two threads) |
 | `int1` DRC, LVS, extraction, planted layout fault | once | about 1 min |
 
-The whole CI run (`.ci/run` on a clean clone of commit e4052a7, empty HOME,
-8 threads, timed with `/usr/bin/time -v`) took 29 min 21 s of wall time and
-177.2 CPU minutes (176.3 user, 0.9 system). In that run the eight modulator
-transients took 10.2 to 10.7 CPU minutes each, against about 8 when fewer
-runs share the machine. Halved for two cores, that is about 89 minutes,
+The whole CI run (`.ci/run` on a clean clone of commit 069ef3b, empty HOME,
+8 threads, timed with `/usr/bin/time -v`) took 29 min 53 s of wall time and
+184.5 CPU minutes (183.8 user, 0.8 system). In that run the eight modulator
+transients took 10.8 to 11.0 CPU minutes each, against 7.4 to 7.9 when fewer
+runs share the machine. Halved for two cores, that is about 92 minutes,
 within the 120 that CI allows but not far within it. The CPU comes from
-the transients (85 minutes), the model's charge runs (12 of them, 50
-minutes) and the loop benches (22 minutes).
+the transients (87 minutes), the model's charge runs (12 of them, about 52
+minutes) and the loop benches (about 30 minutes, of which int1_loop, slower
+with the leakage twin in its transient copy, takes about 19). An earlier
+clean-clone run of the same benches, before the twin's held references got
+a DC path in the static benches, took 207 CPU minutes.
 
 Rows that are not met, and parts of the specification not built yet, are in
 `signoff/pending`, which `make test` prints.
@@ -188,8 +205,9 @@ SG13G2 PDK under `PDK_ROOT`, Tcl 8.6 with tcllib, GNU make, Icarus Verilog
 OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` for the decimator's
 flow, Python 3 with numpy and scipy for the spectra, and the sign-off command
 `signoff`, which is installed on the machine and is not part of this project.
-numpy comes with the machine image. `.ci/run` installs scipy 1.16.3 from the
-Python registry into the `python3` that the scripts run. `make plots` also
+numpy comes with the machine image. `make python-packages`, which `make test`
+and `make plots` run first, installs scipy 1.16.3 from the Python registry into
+the `python3` that the scripts run when it is missing. `make plots` also
 needs matplotlib (3.10.3 was used), which CI does not install.
 `signoff` builds nothing. It runs the project's testbenches at the locked
 corners and judges every row of the specification. Its last line is the
@@ -200,9 +218,9 @@ everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the five modulator transients at tt, with their figures |
+| `make sim` | the layouts, then the five modulator transients at tt, with their figures |
 | `make layout` | the drawn cells (`bias`, `ota1`, `sc1`, `sc1_bare`) from their Magic scripts into `build/layout/` |
-| `make test` | the measurement tests, the layouts, `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | installs the pinned scipy if it is missing, then the measurement tests, the layouts, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `make blocks` | the clock generator and comparator checks at the four corners (no rows) |
 | `make crossings` | each block's shortest benches at four corners outside the specification (no rows, not in CI) |
 | `make vt-sweep` | threshold and off current against channel length at tt and ff_hot |
