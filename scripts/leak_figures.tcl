@@ -17,7 +17,7 @@ proc leak_figures {directory} {
 # A note when the operating point came from ngspice's transient fallback,
 # whose end state is no DC solution, so that the twin figures are not settled
 proc leak_note {directory} {
-    if {[string match "*Transient op started*" [measure::log_text $directory]]} {
+    if {[measure::op_fallback [measure::log_text $directory]]} {
         return "note: the operating point did not converge and ngspice fell back to a transient one, so the twin nodes start unsettled at this corner"
     }
     return ""

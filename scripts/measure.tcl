@@ -403,6 +403,12 @@ proc measure::log_text {folder} {
     return $text
 }
 
+# Whether a log's operating point came from ngspice's transient fallback
+# (gmin and source stepping failed), whose end state is no DC solution
+proc measure::op_fallback {log} {
+    return [string match "*Transient op started*" $log]
+}
+
 proc measure::cpu_seconds {folder} {
     set path [file join $folder cpu.txt]
     if {![file exists $path]} {

@@ -67,20 +67,14 @@ proc twin_loop::write_file {path text} {
 proc twin_loop::simulate {folder} {
     write_file [file join $folder cut.spice] [cut [read_file $::env(SIGNOFF_NETLIST)]]
     model_blocks::write_deck benches/twin_loop.sp [file join $folder twin_loop.sp] cut.spice
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec bash -c "ngspice -b -o run.log twin_loop.sp && times > cpu.txt" 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "twin_loop: ngspice failed: $message"
-    }
+    model_blocks::finish [model_blocks::start $folder twin_loop.sp] twin_loop
     return [settled [measure::log_text $folder]]
 }
 
 # The log, unless its operating point came from ngspice's transient fallback,
 # which is no DC solution for an AC run
 proc twin_loop::settled {log} {
-    if {[string match "*Transient op started*" $log]} {
+    if {[measure::op_fallback $log]} {
         error "the operating point did not converge and ngspice fell back to a transient one, which is no DC solution"
     }
     return $log

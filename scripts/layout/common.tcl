@@ -251,38 +251,19 @@ proc place_rows {rows {skip_dummies 0}} {
             }
             set info [device $type $w $l $nf]
             lassign [dict get $info bbox] left bottom rightedge topedge
-            set origin_x [snap [expr {$x - $left}]]
-            set origin_y [snap [expr {$y - $bottom}]]
-            box 0 0 0 0
-            getcell [dict get $info cell] child 0 0 parent ${origin_x}um ${origin_y}um
-            set height [expr {max($height, $topedge - $bottom)}]
-
-            # Single-finger contact pads are under the metal1 minimum area
-            if {$nf == 1} {
-                set gate_x [expr {$origin_x + [dict get $info gate_x]}]
-                set gate_y [expr {$origin_y + [dict get $info gate_y]}]
-                rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.25}] [expr {$gate_x + 0.15}] $gate_y
-                if {$w < 0.6} {
-                    foreach column {0 1} {
-                        set column_x [expr {$origin_x + [dict get $info column_x] + $column * [dict get $info column_pitch]}]
-                        set column_y [expr {$origin_y + [dict get $info column_y]}]
-                        rect metal1 [expr {$column_x - 0.15}] $column_y [expr {$column_x + 0.15}] [expr {$column_y + 0.3}]
-                    }
-                }
-            }
-
-            for {set column 0} {$column <= $nf} {incr column} {
+            set placed [place_device $type $w $l $nf [expr {$x + ($rightedge - $left) / 2.0}] $y]
+            set height [expr {max($height, [dict get $placed height])}]
+            set column_y [dict get $placed column_y]
+            set column 0
+            foreach column_x [dict get $placed columns] {
                 set net [expr {$column % 2 == 0 ? $drain : $source}]
-                set column_x [expr {$origin_x + [dict get $info column_x] + $column * [dict get $info column_pitch]}]
-                lappend terminals [list $net [expr {2 * $channel + 1}] $column_x \
-                    [expr {$origin_y + [dict get $info column_y]}] column]
+                lappend terminals [list $net [expr {2 * $channel + 1}] $column_x $column_y column]
+                incr column
             }
             lappend terminals [list $gate $gate_channel \
-                [expr {$origin_x + [dict get $info gate_x]}] \
-                [expr {$origin_y + [dict get $info gate_y]}] gate]
+                [dict get $placed gate_x] [dict get $placed gate_y] gate]
             lappend terminals [list [body_net $unit] [expr {2 * $channel + 1}] \
-                [expr {$origin_x + $left + $ring_inset}] \
-                [expr {$origin_y + $topedge - $ring_inset}] ring]
+                [dict get $placed ring_left] [dict get $placed ring_y] ring]
             set x [expr {$x + $rightedge - $left + $device_gap}]
         }
         set right [expr {max($right, $x)}]
