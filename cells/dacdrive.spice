@@ -32,19 +32,4 @@ xnvss_nb nvss_stack bit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.0
 xnvss_ip dacn_vss nvss_nand vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3u ps=3u
 xnvss_in dacn_vss nvss_nand vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
 
-* wire loads
-cw_bit bit vss 2f
-cw_bitb bitb vss 2f
-cw_phi2d phi2d vss 2f
-cw_pvdd_stack pvdd_stack vss 0.2f
-cw_nvdd_stack nvdd_stack vss 0.2f
-cw_pvss_stack pvss_stack vss 0.2f
-cw_nvss_stack nvss_stack vss 0.2f
-cw_pvss_nand pvss_nand vss 0.5f
-cw_nvss_nand nvss_nand vss 0.5f
-cw_dacp_vdd_b dacp_vdd_b vss 2f
-cw_dacp_vss dacp_vss vss 2f
-cw_dacn_vdd_b dacn_vdd_b vss 2f
-cw_dacn_vss dacn_vss vss 2f
-
 .ends dacdrive
