@@ -1,5 +1,5 @@
 # sc1 layout, and sc1_bare without the leakage dummies and the leakage twin
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] tracks.tcl]
 if {![info exists bare]} {set bare 0}
 
 # The positive half lies left of the centre line x = 0 and the negative half
@@ -296,35 +296,10 @@ proc unit_options {unit} {
     return [expr {"slim" in $unit ? $slim_gate : {}}]
 }
 
-# Terminals as {channel net x y kind half}, net generic, kind column, gate,
-# ring or plate, half p, n or both
-set terminals {}
-proc add_terminal {channel net x y kind half} {
-    global terminals
-    lappend terminals [list $channel $net $x $y $kind $half]
-}
-
-# Each channel's generic nets and their track heights (nets of one entry
-# share a height), and each row's reach from the centre line for its vss
-# and vdd tracks
-set channels [dict create]
+# Terminals carry their half (p, n or both) after the kind, and their nets
+# are generic. Each row's reach from the centre line for its vss and vdd
+# tracks is kept in extents.
 set extents [dict create]
-proc add_channel {channel entries first} {
-    global channels
-    set nets {}
-    set ys {}
-    set y $first
-    foreach entry $entries {
-        foreach net $entry {
-            lappend nets $net
-            lappend ys $y
-        }
-        set y [expr {$y + 1.0}]
-    }
-    dict set channels $channel [list $nets $ys]
-    return [expr {$y - 1.0}]
-}
-
 proc channel_has {channel net} {
     global channels
     return [expr {[lsearch -exact [lindex [dict get $channels $channel] 0] $net] >= 0}]

@@ -13,9 +13,9 @@ set channels [dict create]
 set metal4_keepout {}
 set half_nets [dict create]
 
-proc add_terminal {channel net x y kind} {
+proc add_terminal {channel net x y kind {half {}}} {
     global terminals
-    lappend terminals [list $channel $net $x $y $kind]
+    lappend terminals [list $channel $net $x $y $kind {*}$half]
 }
 
 proc add_channel {channel entries first} {
