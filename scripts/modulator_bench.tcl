@@ -4,14 +4,7 @@ source [file join [file dirname [info script]] modulator_figures.tcl]
 source [file join [file dirname [info script]] model_blocks.tcl]
 source [file join [file dirname [info script]] model_run.tcl]
 
-# Each transient takes about 8 CPU minutes, twice the plan's 4, so CI runs the
-# five inputs at tt and +0.25 FS alone at the other corners. Twenty transients
-# would take CI past its CPU budget on a two-core machine.
-if {$env(SIGNOFF_CORNER) eq "tt"} {
-    set inputs {-0.5 -0.25 0 0.25 0.5}
-} else {
-    set inputs {0.25}
-}
+set inputs {-0.5 -0.25 0 0.25 0.5}
 set template benches/modulator.sp
 set cells cells/modulator.spice
 
