@@ -492,38 +492,11 @@ if {!$bare} {
     set last [add_channel top {twin_bias {} {} vlift} [expr {max($last, $twin_top) + 1.0}]]
 }
 
-# Stubs from every terminal to its track. Two stubs side by side must keep
-# 0.5 um apart even on one net, since their via2 pads would leave a notch.
-set stubs {}
-foreach terminal $terminals {
-    lassign $terminal channel net x y kind half
-    lassign [dict get $channels $channel] nets ys
-    set index [lsearch -exact $nets $net]
-    if {$index < 0} {
-        error "$net has no track in channel $channel"
-    }
-    if {$kind eq "ring"} {
-        via via1 $x $y
-    } elseif {$kind eq "plate"} {
-        via via2 $x $y
-    }
-    set track_y [lindex $ys $index]
-    stub $x $y $track_y
-    set actual [expr {$half eq "both" ? $net : [half_net $half $net]}]
-    lappend stubs [list $x [expr {min($y, $track_y)}] [expr {max($y, $track_y)}] $actual]
+# stubs, named by the half they serve
+proc stub_net {net half} {
+    return [expr {$half eq "both" ? $net : [half_net $half $net]}]
 }
-set stubs [lsort -real -index 0 $stubs]
-for {set i 0} {$i < [llength $stubs]} {incr i} {
-    lassign [lindex $stubs $i] x low high net
-    for {set j [expr {$i + 1}]} {$j < [llength $stubs]} {incr j} {
-        lassign [lindex $stubs $j] other_x other_low other_high other_net
-        if {$other_x - $x >= 0.5} break
-        if {($net ne $other_net || $other_x - $x > 0.01)
-                && $other_low < $high + 0.3 && $low < $other_high + 0.3} {
-            error "stubs of $net and $other_net meet at x = $x"
-        }
-    }
-}
+draw_stubs stub_net
 
 proc twin_channel {channel} {
     return [string match {t[0-9]*} $channel]

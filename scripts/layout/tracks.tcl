@@ -159,11 +159,13 @@ proc place_rows_at {rows y} {
 
 # Stubs from every terminal to its track. Two stubs side by side must keep
 # 0.5 um apart even on one net, since their via2 pads would leave a notch.
-proc draw_stubs {} {
+# A cell whose terminals carry generic nets gives the command that names a
+# terminal's real net from its net and half.
+proc draw_stubs {{real_net {}}} {
     global terminals channels
     set stubs {}
     foreach terminal $terminals {
-        lassign $terminal channel net x y kind
+        lassign $terminal channel net x y kind half
         if {![dict exists $channels $channel]} {
             error "$net has no channel $channel"
         }
@@ -179,6 +181,9 @@ proc draw_stubs {} {
         }
         set track_y [lindex $ys $index]
         stub $x $y $track_y
+        if {$real_net ne ""} {
+            set net [{*}$real_net $net $half]
+        }
         lappend stubs [list $x [expr {min($y, $track_y)}] [expr {max($y, $track_y)}] $net]
     }
     set stubs [lsort -real -index 0 $stubs]
