@@ -73,24 +73,4 @@ Xdummir2 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p 
 Xdummir3 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xdummir4 tail vdd vdd vdd sg13_lv_pmos w=0.15u l=0.14u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* wire loads (vbn is not used inside, the sinks take cmc)
-Cw_inp inp vss 5f
-Cw_inn inn vss 5f
-Cw_outp outp vss 5f
-Cw_outn outn vss 5f
-Cw_cmc cmc vss 5f
-Cw_vbn vbn vss 1f
-Cw_vbnc vbnc vss 5f
-Cw_vbp vbp vss 5f
-Cw_vbpc vbpc vss 5f
-Cw_vdd vdd vss 5f
-Cw_tail tail vss 3f
-Cw_foldp foldp vss 3f
-Cw_foldn foldn vss 3f
-Cw_sinkp sinkp vss 2f
-Cw_sinkn sinkn vss 2f
-Cw_topp topp vss 2f
-Cw_topn topn vss 2f
-Cw_leak leak vss 1f
-
 .ends ota2

@@ -112,6 +112,103 @@ inn inp`` and ``inn inp sense sense inp inn``, so both input devices have
 their centroid at the centre of the array, and the sense device, which copies
 an input device's junctions, sits in the middle columns between them.
 
+ota2
+----
+
+``ota2.tcl`` draws the second integrator's OTA on tracks and spines of its
+own, with the positive output's half (outp, foldp, sinkp, topp) on the left.
+All its devices are single fingers. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - ``sink``
+     - folding sinks, one 8 um finger each
+   * - ``cascode``
+     - sink cascode, fold cascode (one 4 um finger), and the PMOS output
+       dummy beside the fold cascode's drain
+   * - ``mirror``
+     - the sense mirror's input on the centre line and its four outputs,
+       two on each side, each with its PMOS dummy beside it
+   * - ``top_cascode``
+     - PMOS cascode with the NMOS output dummy beside its drain
+   * - ``source``
+     - tail in two 6 um halves, top sources
+   * - ``pair_bottom``, ``pair_top``
+     - input pair and tail sense device in quarter devices of 2.5/1 um, in
+       the same two-row cross as ``ota1``
+
+.. image:: layout/ota2.png
+   :width: 300
+
+The schematic's multi-finger devices are drawn as parallel single fingers of
+the same total width (each input and the sense device as four 2.5 um
+quarters, the tail as two 6 um halves, the 2 x 2 um fold cascode as one 4 um
+finger). LVS merges parallel devices, so the schematic is unchanged. outp,
+outn, sinkp, sinkn, topp and topn stay in their halves. inp, inn, foldp and
+foldn cross the centre line in the pair rows, because the common centroid
+puts quarter devices of each input, with their fold drains, on both sides. In the first drawing the
+pair rows had their tracks in the same order, and the halves differed by
+2.7 fF on the inputs (14.6 and 12.0 fF) and by 2.6 fF in fold-to-tail
+coupling. With the order swapped in the upper row they agree within 0.6 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Positive half, fF
+     - Negative half, fF
+   * - output
+     - 9.58
+     - 9.58
+   * - fold
+     - 21.87
+     - 22.46
+   * - input
+     - 13.30
+     - 13.18
+   * - top
+     - 6.66
+     - 6.66
+   * - sink
+     - 4.62
+     - 4.62
+
+outp and outn do not couple, foldp and foldn couple by 2.67 fF and inp and
+inn by 3.10 fF. The cell is 48.4 x 100.5 um with 265 fF of wiring, and Magic
+extracts 37 devices for the schematic's 27. ``int2_loop`` at tt (``signoff
+sim signoff/ishotdeltasigma.toml int2_loop --corner tt``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - ``ota2`` schematic
+     - ``ota2`` extracted
+     - ``ota2``, ``comparator`` and ``clockgen`` extracted
+   * - int2_pm, deg
+     - 83.73
+     - 81.67
+     - 81.66
+   * - int2_cm_pm, deg
+     - 83.67
+     - 83.82
+     - 83.81
+   * - differential unity gain in phase 1, MHz
+     - 5.32
+     - 5.06
+     - 5.07
+   * - c2, d2
+     - 0.1499, 0.0449
+     - 0.1499, 0.0449
+     - 0.1499, 0.0449
+
+The fold nodes carry about 22 fF of wiring against the 3 fF that the
+schematic estimated, which lowers the non-dominant pole and takes 2 deg off
+the margin in phase 1.
+
 sc1 and sc1_bare
 ----------------
 
