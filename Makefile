@@ -44,6 +44,7 @@ build/layout/%.gds: scripts/layout/%.tcl scripts/layout/common.tcl
 	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/sc1_bare.gds: scripts/layout/sc1.tcl
+build/layout/ota1.gds: scripts/layout/tracks.tcl
 build/layout/dacdrive.gds: scripts/layout/tracks.tcl
 build/layout/ota2.gds: scripts/layout/tracks.tcl
 

@@ -34,7 +34,7 @@ netgen, and extracts them.
 Floorplan and wiring
 --------------------
 
-In ``ota1`` and ``bias``, the shared procedures ``place_rows`` and ``wire``
+In ``bias``, the shared procedures ``place_rows`` and ``wire``
 place and wire every net. Devices sit in rows, bottoms aligned, with 1.5 um
 between neighbours. Each row
 has a channel of horizontal metal3 tracks below it for its gates and another
@@ -42,10 +42,23 @@ above it for drains, sources, guard rings and capacitor plates, one track per
 net. Every terminal reaches its track through a straight metal2 stub, and
 metal4 spines to the right of the rows join the tracks of a net that appears
 in more than one channel. Ports are labelled on their spines in the order of
-the ``.subckt`` line (``vbn`` in ``ota1``, and ``vlift``, ``phi2d`` and
-``phi2db`` in ``sc1_bare``, only have a label on a short piece of metal4,
-because no device uses them). ``sc1`` places and wires its own nets, as its
-section describes.
+the ``.subckt`` line (``vlift``, ``phi2d`` and ``phi2db`` in ``sc1_bare``
+only have a label on a short piece of metal4, because no device uses them).
+``sc1`` places and wires its own nets, as its section describes.
+
+The other cells are drawn with the procedures of ``tracks.tcl``, in the
+form that ``dacdrive.tcl`` set. A cell's script gives each row's devices at
+explicit places, measured from the centre line x = 0, and names the tracks of
+each row's gate channel (below it) and column channel (above it) from the
+bottom, 1 um apart. Two nets of the two halves can share one track end to
+end. The script also gives the x of every metal4 spine. A differential
+cell's half is one table of ``{distance type w l outer gate inner}`` units in
+generic nets, which ``mirror_units`` places on both sides with each half's
+own names, so the halves are mirror images. ``draw_tracks`` refuses two nets
+that meet on a track and spines that come too close, and ``check_halves``
+refuses any terminal, track or spine of a half's net on the other side. A
+port that no device uses (``vbn`` in both OTAs) gets a short track of its
+own.
 
 Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
 vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
@@ -81,36 +94,143 @@ their own, which only the output stacks of the leakage twin in ``sc1`` use
 ota1
 ----
 
-The rows, from the bottom:
+``ota1.tcl`` places the OTA in eight rows and wires it on tracks and spines
+of its own. The positive output's half (outp, foldp, topp) lies left of the
+centre line and the negative half is its mirror image. The rows, from the
+bottom:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Devices
-   * - 1, 2
+   * - ``sink_a``, ``sink_b``
      - folding sinks, each split into two halves of two 8 um fingers and
-       crossed (sinkp, sinkn / sinkn, sinkp)
-   * - 3
-     - sense mirror with the mirror dummy beside its output, sink and fold
-       cascodes, each output's PMOS dummy beside its NMOS cascode
-   * - 4
-     - PMOS cascodes with each output's NMOS dummy beside them
-   * - 5
+       crossed (sinkp, sinkn / sinkn, sinkp), drain in the middle column
+   * - ``cascode``
+     - the sense mirror's output on the centre line with two of its four
+       inputs on each side, then the sink cascode, the fold cascode and the
+       PMOS output dummy beside the fold cascode's drain
+   * - ``top_cascode``
+     - the mirror dummy on the centre line, right above the mirror output,
+       then the PMOS cascode with the NMOS output dummy beside its drain
+   * - ``source``
      - top sources, four 6 um fingers each
-   * - 6
+   * - ``tail``
      - tail, in two halves of four 6 um fingers
-   * - 7, 8
+   * - ``pair_bottom``, ``pair_top``
      - input pair and tail sense device, twelve quarter devices of one 20 um
        finger each
 
 .. image:: layout/ota1.png
-   :width: 600
+   :width: 400
 
 The input pair is common-centroid. The two rows read ``inp inn sense sense
 inn inp`` and ``inn inp sense sense inp inn``, so both input devices have
 their centroid at the centre of the array, and the sense device, which copies
-an input device's junctions, sits in the middle columns between them.
+an input device's junctions, sits in the middle columns between them. The
+multi-finger devices (sinks, top sources, tail) are placed by two short
+procedures of ``ota1.tcl`` (``place_fingers`` and ``place_finger_row``),
+because the row procedures of ``tracks.tcl`` draw single fingers. One
+generator instance for each half keeps the extracted netlist at 52 devices.
+
+outp, outn, topp and topn never leave their half (``check_halves``), and
+neither do the fold nodes outside the two pair rows. Inside those rows they
+cannot. A common centroid puts quarter devices of each input on both sides
+of the centre line, and the drain of every quarter device is its fold node,
+so inp, inn, foldp and foldn cross the centre line in the channels of the
+pair rows only. Their tracks swap order between the two rows, so each net of
+a pair has the same neighbours. The crossed sinks take sinkp and sinkn across
+as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Distance from the centre line, um
+     - Spines
+   * - 0, 1
+     - tail, leak (one on each side)
+   * - 6
+     - inp (left), inn (right)
+   * - 13, 18, 19.5, 24
+     - sink, fold, top and output of each half
+   * - 29
+     - cmc (sink rows), vbp (source and tail rows)
+   * - 30.5, 31.5
+     - vss, vdd
+
+The first drawing of ``ota1`` came from the channel router, which ran every
+net across the whole width. The couplings below are sums of the capacitors
+in ``build/extracted/ota1.spice`` (``signoff extract signoff/int1.toml
+ota1``) for both drawings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Channel router, fF
+     - Own tracks, fF
+   * - outp, outn
+     - 3.17
+     - 0
+   * - foldp, foldn
+     - 10.06
+     - 3.92
+   * - inp, inn
+     - 10.82
+     - 2.88
+   * - topp, topn
+     - 1.75
+     - 0
+   * - outp, outn, total
+     - 31.0, 32.0
+     - 15.0, 15.0
+   * - foldp, foldn, total
+     - 83.1, 73.6
+     - 51.0, 52.3
+   * - topp, topn, total
+     - 32.0, 24.0
+     - 10.0, 10.0
+   * - whole cell (``wiring_fF``)
+     - 834
+     - 676
+
+The cell shrank from 83.3 x 188.2 um to 63.4 x 177.9 um. What is left
+between foldp and foldn lies in the pair rows. The two halves differ by
+1.3 fF on the fold nodes, mostly to the rails, and sinkp couples 1.3 fF to
+leak where sinkn has 0.06 fF, because sinkp's crossing track in ``sink_b``
+lies under the leak track of the next row.
+
+The benches that hold ``ota1`` were run at tt with ``signoff sim
+signoff/ishotdeltasigma.toml BENCH --corner tt`` on both drawings. In the
+second run ``ota2`` was extracted as well. With ``clockgen`` extracted too,
+``int1_loop`` gives the same figures to 0.001 deg. ``twin_loop`` holds
+``bias`` and ``sc1`` only and gives 88.66 deg on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (bench)
+     - Channel router
+     - Own tracks
+   * - ota1_gain, dB (``ota1_ac``)
+     - 77.13
+     - 77.13
+   * - unity gain, MHz (``ota1_ac``)
+     - 2.575
+     - 2.590
+   * - int1_pm, deg (``int1_loop``)
+     - 86.04
+     - 86.36
+   * - int1_cm_pm, deg (``int1_loop``)
+     - 88.00
+     - 88.10
+   * - differential unity gain in phase 1, MHz (``int1_loop``)
+     - 1.605
+     - 1.619
+   * - summing nodes, V (``int1_loop``)
+     - 0.202 to 0.726
+     - 0.201 to 0.727
 
 ota2
 ----
@@ -783,9 +903,9 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - DRC
      - LVS
    * - ``ota1``
-     - 83.3 x 188.2
-     - 15,681
-     - 834
+     - 63.4 x 177.9
+     - 11,280
+     - 676
      - clean
      - 24 devices, 11 ports
    * - ``sc1``
@@ -809,8 +929,9 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
 nets, which includes the bottom plates of the capacitor array. The same run
-gives ota1_gain on the extracted ``ota1`` from 69.4 dB (ss_hot) to 79.1 dB,
-with the bench's ``bias`` cell extracted too.
+gave ota1_gain on the channel router's ``ota1`` from 69.4 dB (ss_hot) to
+79.1 dB, with the bench's ``bias`` cell extracted too. The ``ota1`` of its
+own tracks was run at tt only (above).
 
 What extraction changed
 -----------------------
@@ -893,6 +1014,7 @@ Checks and faults
 -----------------
 
 ``tests/faults/int1_dummy_drain_open.patch`` moves the drain of the NMOS
-output dummy of ``ota1`` onto a net of its own. The ``[[fault]]`` entry in
-``signoff/int1.toml`` expects LVS of ``ota1`` to fail, which it does with the
-dummy's drain missing from ``outp``.
+output dummy in the half table of ``ota1.tcl`` onto a net of its own, so
+both NMOS output dummies lose their drains. The ``[[fault]]`` entry in
+``signoff/int1.toml`` expects LVS of ``ota1`` to fail, and ``signoff run
+signoff/int1.toml --only faults`` passes with it.

@@ -138,7 +138,7 @@ copy (CI run of 069ef3b):
 | Patch | What it does | Caught by |
 |---|---|---|
 | `bias_vbpc_diode_inverted` | the vbpc diode of `bias` drawn and netlisted with W and L exchanged | `ota1_gain`, 55.8 dB at ss_hot |
-| `int1_dummy_drain_open` | an ota1 output dummy's drain left off outp in the layout | `lvs:ota1` in `int1` |
+| `int1_dummy_drain_open` | the NMOS output dummies of ota1 with their drains left off outp and outn in the layout | `lvs:ota1` in `int1` |
 | `sc2_cd2_half_area` | Cd2 of the second integrator at half its area | `sndr`, -1.0 to 66.3 dB |
 | `decimator_comb_wrong_delay` | the second comb subtracts the first comb's delay register | `decimator_bench`, 509 of 509 words |
 
