@@ -96,33 +96,4 @@ xbitb_nc bitb_stack2 rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0
 xbit_c bit vss cap_cmim w=2.6u l=2.6u
 xbitb_c bitb vss cap_cmim w=2.6u l=2.6u
 
-* wire loads
-cw_inp inp vss 2f
-cw_inn inn vss 2f
-cw_phi1 phi1 vss 2f
-cw_rst rst vss 2f
-cw_rstb rstb vss 2f
-cw_request_stack request_stack vss 0.2f
-cw_request request vss 0.5f
-cw_enable_stack enable_stack vss 0.2f
-cw_enable enable vss 0.5f
-cw_enableb_stack enableb_stack vss 0.2f
-cw_enableb enableb vss 0.5f
-cw_strobeb strobeb vss 0.5f
-cw_strobe_stack strobe_stack vss 0.5f
-cw_strobe strobe vss 1f
-cw_tail tail vss 0.5f
-cw_drainp drainp vss 0.5f
-cw_drainn drainn vss 0.5f
-cw_outp outp vss 0.5f
-cw_outn outn vss 0.5f
-cw_setbit setbit vss 0.5f
-cw_clrbit clrbit vss 0.5f
-cw_bit_stack1 bit_stack1 vss 0.2f
-cw_bit_stack2 bit_stack2 vss 0.2f
-cw_bitb_stack1 bitb_stack1 vss 0.2f
-cw_bitb_stack2 bitb_stack2 vss 0.2f
-cw_bit bit vss 2f
-cw_bitb bitb vss 2f
-
 .ends comparator

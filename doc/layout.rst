@@ -329,6 +329,92 @@ The fold nodes carry about 22 fF of wiring against the 3 fF that the
 schematic estimated, which lowers the non-dominant pole and takes 2 deg off
 the margin in phase 1.
 
+comparator
+----------
+
+The StrongARM core is mirrored about the centre line, with the inp side
+(drainp, outp) on the left. The enable latch, the strobe gate and the SR
+latch sit in rows above it. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - ``caps``
+     - the 10 fF units of tail (on the centre line), drains and outputs,
+       and of bitb (left) and bit (right)
+   * - ``core_n``
+     - tail in two 1 um halves, input devices, NMOS of the regenerative
+       pair
+   * - ``core_p``
+     - PMOS of the regenerative pair, output and drain precharge
+   * - ``latch_n``, ``latch_p``
+     - decision detectors at the outer ends (setbit left, clrbit right),
+       the bitb NOR on the left and the bit NOR on the right
+   * - ``enable_n``, ``enable_p``
+     - enable latch and strobe gate
+   * - ``enable_caps``
+     - the 10 fF units of enableb and enable
+
+.. image:: layout/comparator.png
+   :width: 300
+
+The schematic's 2 um tail is drawn as two parallel 1 um halves so that the
+core is an exact mirror image. Each cross-coupled device takes the other
+half's output on its gate, so outp and outn cross the centre line in the
+gate channels of both core rows. There they run between a vss and a vdd
+shield track, in swapped order in the two rows, and strobe, which has a
+spine on each side, never lies beside them. drainp and drainn stay in their
+halves. The first drawing had strobe's tracks running to one spine on the
+right and the output tracks beside strobe and the inputs. It decided the
+-1 mV cycles of ``comparator_check`` wrong
+(doc/failures/comparator_layout_offset.rst). The loads now agree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (from ``build/extracted/comparator.spice``)
+     - First drawing, fF
+     - Shielded, fF
+   * - outp, outn, total
+     - 18.19, 18.36
+     - 20.43, 20.45
+   * - drainp, drainn, total
+     - 8.93, 8.99
+     - 9.42, 9.42
+   * - outp, outn to strobe
+     - 1.11, 1.15
+     - 0.59, 0.58
+   * - drainp, drainn to strobe
+     - 0.21, 0.35
+     - 0.35, 0.35
+   * - outp to inp and inn, outn to inn and inp
+     - 0.05, 0.08 and 0.24, 0.28
+     - 0.04, 0.08 and 0.04, 0.09
+
+outp and outn couple to each other by 2.1 fF through the crossing. Each
+also couples by about 1.3 fF to the SR latch output of its own side (outp to
+bitb, outn to bit). The cell is 46.4 x 115.3 um with 249 fF of wiring.
+``comparator_check`` at tt, with ``clockgen`` and ``dacdrive`` from the same
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - resolve_ns
+     - 2.23
+     - 4.09
+   * - decisions_ok, reset_ok
+     - 1, 1
+     - 1, 1
+
+The decision time is taken from phi1 crossing mid-rail, and phi1's edge is
+slower on the extracted clock generator (below).
+
 sc1 and sc1_bare
 ----------------
 
