@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ota1 sc1 sc1_bare bias dacdrive ota2 comparator
+LAYOUTS := ota1 sc1 sc1_bare bias dacdrive ota2 comparator clockgen
 
 .PHONY: all sim test python-packages unit layout signoff pending blocks crossings vt-sweep plots clean
 
@@ -48,6 +48,7 @@ build/layout/ota1.gds: scripts/layout/tracks.tcl
 build/layout/dacdrive.gds: scripts/layout/tracks.tcl
 build/layout/ota2.gds: scripts/layout/tracks.tcl
 build/layout/comparator.gds: scripts/layout/tracks.tcl
+build/layout/clockgen.gds: scripts/layout/tracks.tcl
 
 # every configuration, whole
 signoff: layout

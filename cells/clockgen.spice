@@ -102,37 +102,4 @@ xdrive_phi2db_n phi2db phase2d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204
 xreset_inv_p rstb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xreset_inv_n rstb rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* wire loads
-cw_clk clk vss 2f
-cw_rst rst vss 2f
-cw_clock_b clock_b vss 1f
-cw_clock clock vss 1f
-cw_nor1_stack nor1_stack vss 0.5f
-cw_nor2_stack nor2_stack vss 0.5f
-cw_set1 set1 vss 1f
-cw_set2 set2 vss 1f
-cw_gap1a gap1a vss 1f
-cw_gap1b gap1b vss 1f
-cw_phase1 phase1 vss 1f
-cw_phase1_b phase1_b vss 1f
-cw_delay1 delay1 vss 1f
-cw_phase1d_b phase1d_b vss 1f
-cw_phase1d phase1d vss 1f
-cw_gap2a gap2a vss 1f
-cw_gap2b gap2b vss 1f
-cw_phase2 phase2 vss 1f
-cw_phase2_b phase2_b vss 1f
-cw_delay2 delay2 vss 1f
-cw_phase2d_b phase2d_b vss 1f
-cw_phase2d phase2d vss 1f
-cw_phi1 phi1 vss 2f
-cw_phi1b phi1b vss 2f
-cw_phi1d phi1d vss 2f
-cw_phi1db phi1db vss 2f
-cw_phi2 phi2 vss 2f
-cw_phi2b phi2b vss 2f
-cw_phi2d phi2d vss 2f
-cw_phi2db phi2db vss 2f
-cw_rstb rstb vss 2f
-
 .ends clockgen

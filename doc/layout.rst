@@ -415,6 +415,63 @@ configuration:
 The decision time is taken from phi1 crossing mid-rail, and phi1's edge is
 slower on the extracted clock generator (below).
 
+clockgen
+--------
+
+Phase set 1 lies left of the centre line and set 2 is its mirror image. The
+clock input inverter, the clock buffer and the reset inverter stand on the
+centre line, one in each pair of rows. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices of each set
+   * - ``caps``
+     - the five 10 fF units of the slow stages
+   * - ``nor_n``, ``nor_p``
+     - cross-coupled NOR, first two non-overlap stages
+   * - ``phase_n``, ``phase_p``
+     - last non-overlap stage, split inverter, phi and phib drivers
+   * - ``delay_n``, ``delay_p``
+     - bottom-plate delay, split inverter, phid and phidb drivers
+
+.. image:: layout/clockgen.png
+   :width: 350
+
+Every net of a set stays in its half except phi1d and phi2d, which each NOR
+takes from the other set and which therefore cross in the gate channels of
+the NOR rows. The two sets' nets agree within 0.4 fF. The slow nodes carry
+12 to 24 fF of wiring (gap1a 12.5, gap1b 15.1, phase1_b 23.8, delay1 20.4,
+phase1d_b 17.6 fF) beside their 10 fF units, against the 1 fF that the
+schematic estimated, mostly in the metal4 spines that join the capacitor
+row to the stages. The cell is 62.4 x 112.0 um with 296 fF of wiring.
+``clockgen_check`` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - nonoverlap_ns
+     - 8.47
+     - 13.99
+   * - phid_delay_ns
+     - 5.85
+     - 12.57
+   * - edge_ns
+     - 2.26
+     - 3.54
+   * - swing_v
+     - 1.2
+     - 1.2
+
+Every stage is slower by about the ratio of its total load, so the
+non-overlap and the bottom-plate delay roughly double. The non-overlap only
+grows, and at 150 kHz 14 ns is 0.4 % of a phase. The other corners were not
+run on the drawn cell.
+
 sc1 and sc1_bare
 ----------------
 
