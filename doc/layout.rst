@@ -1,15 +1,17 @@
-Layout of the first integrator
-==============================
+Layout
+======
 
-The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) and the bias
-generator (``bias``) are drawn by Tcl scripts for Magic in
-``scripts/layout/``. Every device is an instance of the
+The first integrator (``ota1``, ``sc1`` and ``sc1_bare``), the bias
+generator (``bias``), the second integrator's OTA (``ota2``), the comparator,
+the clock generator (``clockgen``) and the DAC drive (``dacdrive``) are drawn
+by Tcl scripts for Magic in ``scripts/layout/``. Every device is an instance of the
 kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
 from tables at the top of the cell's script and wired with plain
 rectangles. ``make layout`` runs Magic in batch and writes
-``build/layout/CELL.gds`` (about 2 CPU seconds for all four), and
-``signoff/int1.toml`` checks the cells with the kit's KLayout deck, Magic and
-netgen, and extracts them.
+``build/layout/CELL.gds`` (about 5 CPU seconds for all of them).
+``signoff/int1.toml`` checks the first integrator and ``bias``, and
+``signoff/int2.toml`` the rest, with the kit's KLayout deck, Magic and
+netgen, and extracts them. ``sc2`` and ``reference`` are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,9 +20,16 @@ netgen, and extracts them.
      - Contents
    * - ``scripts/layout/common.tcl``
      - device and capacitor generation and placement, the row placer and
-       channel router of ``ota1`` and ``bias``, stubs
-   * - ``scripts/layout/ota1.tcl``
-     - the OTA's rows
+       channel router of ``bias``, stubs
+   * - ``scripts/layout/tracks.tcl``
+     - rows at explicit places, mirrored half tables, the tracks and
+       spines that each cell's script names, the check that each half's
+       nets stay on its side, port labels
+   * - ``scripts/layout/ota1.tcl``, ``ota2.tcl``
+     - the OTAs' rows, tracks and spines
+   * - ``scripts/layout/comparator.tcl``, ``clockgen.tcl``,
+       ``dacdrive.tcl``
+     - the comparator, clock generator and DAC drive
    * - ``scripts/layout/sc1.tcl``
      - the two mirrored halves of ``sc1`` and their leakage twins, with
        their tables of devices, tracks and spines
@@ -1034,7 +1043,9 @@ minutes.
 Results
 -------
 
-From ``signoff run signoff/int1.toml`` (extracted layout):
+From ``signoff run signoff/int1.toml --only drawn,drc,lvs,pex`` and
+``signoff run signoff/int2.toml --only drawn,drc,lvs,pex`` (extracted
+layout):
 
 .. list-table::
    :header-rows: 1
@@ -1069,6 +1080,24 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - 217
      - clean
      - 13 devices, 7 ports
+   * - ``ota2``
+     - 48.4 x 100.5
+     - 4,866
+     - 265
+     - clean
+     - 27 devices, 11 ports
+   * - ``comparator``
+     - 46.4 x 115.3
+     - 5,348
+     - 249
+     - clean
+     - 54 devices, 9 ports
+   * - ``clockgen``
+     - 62.4 x 112.0
+     - 6,989
+     - 296
+     - clean
+     - 68 devices, 13 ports
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
 nets, which includes the bottom plates of the capacitor array. The same run
