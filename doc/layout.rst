@@ -1,15 +1,17 @@
-Layout of the first integrator
-==============================
+Layout
+======
 
-The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) and the bias
-generator (``bias``) are drawn by Tcl scripts for Magic in
-``scripts/layout/``. Every device is an instance of the
+The first integrator (``ota1``, ``sc1`` and ``sc1_bare``), the bias
+generator (``bias``), the second integrator's OTA (``ota2``), the comparator,
+the clock generator (``clockgen``) and the DAC drive (``dacdrive``) are drawn
+by Tcl scripts for Magic in ``scripts/layout/``. Every device is an instance of the
 kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
 from tables at the top of the cell's script and wired with plain
 rectangles. ``make layout`` runs Magic in batch and writes
-``build/layout/CELL.gds`` (about 2 CPU seconds for all four), and
-``signoff/int1.toml`` checks the cells with the kit's KLayout deck, Magic and
-netgen, and extracts them.
+``build/layout/CELL.gds`` (about 5 CPU seconds for all of them).
+``signoff/int1.toml`` checks the first integrator and ``bias``, and
+``signoff/int2.toml`` the rest, with the kit's KLayout deck, Magic and
+netgen, and extracts them. ``sc2`` and ``reference`` are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,9 +20,16 @@ netgen, and extracts them.
      - Contents
    * - ``scripts/layout/common.tcl``
      - device and capacitor generation and placement, the row placer and
-       channel router of ``ota1`` and ``bias``, stubs
-   * - ``scripts/layout/ota1.tcl``
-     - the OTA's rows
+       channel router of ``bias``, stubs
+   * - ``scripts/layout/tracks.tcl``
+     - rows at explicit places, mirrored half tables, the tracks and
+       spines that each cell's script names, the check that each half's
+       nets stay on its side, port labels
+   * - ``scripts/layout/ota1.tcl``, ``ota2.tcl``
+     - the OTAs' rows, tracks and spines
+   * - ``scripts/layout/comparator.tcl``, ``clockgen.tcl``,
+       ``dacdrive.tcl``
+     - the comparator, clock generator and DAC drive
    * - ``scripts/layout/sc1.tcl``
      - the two mirrored halves of ``sc1`` and their leakage twins, with
        their tables of devices, tracks and spines
@@ -34,7 +43,7 @@ netgen, and extracts them.
 Floorplan and wiring
 --------------------
 
-In ``ota1`` and ``bias``, the shared procedures ``place_rows`` and ``wire``
+In ``bias``, the shared procedures ``place_rows`` and ``wire``
 place and wire every net. Devices sit in rows, bottoms aligned, with 1.5 um
 between neighbours. Each row
 has a channel of horizontal metal3 tracks below it for its gates and another
@@ -42,10 +51,23 @@ above it for drains, sources, guard rings and capacitor plates, one track per
 net. Every terminal reaches its track through a straight metal2 stub, and
 metal4 spines to the right of the rows join the tracks of a net that appears
 in more than one channel. Ports are labelled on their spines in the order of
-the ``.subckt`` line (``vbn`` in ``ota1``, and ``vlift``, ``phi2d`` and
-``phi2db`` in ``sc1_bare``, only have a label on a short piece of metal4,
-because no device uses them). ``sc1`` places and wires its own nets, as its
-section describes.
+the ``.subckt`` line (``vlift``, ``phi2d`` and ``phi2db`` in ``sc1_bare``
+only have a label on a short piece of metal4, because no device uses them).
+``sc1`` places and wires its own nets, as its section describes.
+
+The other cells are drawn with the procedures of ``tracks.tcl``, in the
+form that ``dacdrive.tcl`` set. A cell's script gives each row's devices at
+explicit places, measured from the centre line x = 0, and names the tracks of
+each row's gate channel (below it) and column channel (above it) from the
+bottom, 1 um apart. Two nets of the two halves can share one track end to
+end. The script also gives the x of every metal4 spine. A differential
+cell's half is one table of ``{distance type w l outer gate inner}`` units in
+generic nets, which ``mirror_units`` places on both sides with each half's
+own names, so the halves are mirror images. ``draw_tracks`` refuses two nets
+that meet on a track and spines that come too close, and ``check_halves``
+refuses any terminal, track or spine of a half's net on the other side. A
+port that no device uses (``vbn`` in both OTAs) gets a short track of its
+own.
 
 Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
 vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
@@ -81,36 +103,383 @@ their own, which only the output stacks of the leakage twin in ``sc1`` use
 ota1
 ----
 
-The rows, from the bottom:
+``ota1.tcl`` places the OTA in eight rows and wires it on tracks and spines
+of its own. The positive output's half (outp, foldp, topp) lies left of the
+centre line and the negative half is its mirror image. The rows, from the
+bottom:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Devices
-   * - 1, 2
+   * - ``sink_a``, ``sink_b``
      - folding sinks, each split into two halves of two 8 um fingers and
-       crossed (sinkp, sinkn / sinkn, sinkp)
-   * - 3
-     - sense mirror with the mirror dummy beside its output, sink and fold
-       cascodes, each output's PMOS dummy beside its NMOS cascode
-   * - 4
-     - PMOS cascodes with each output's NMOS dummy beside them
-   * - 5
+       crossed (sinkp, sinkn / sinkn, sinkp), drain in the middle column
+   * - ``cascode``
+     - the sense mirror's output on the centre line with two of its four
+       inputs on each side, then the sink cascode, the fold cascode and the
+       PMOS output dummy beside the fold cascode's drain
+   * - ``top_cascode``
+     - the mirror dummy on the centre line, right above the mirror output,
+       then the PMOS cascode with the NMOS output dummy beside its drain
+   * - ``source``
      - top sources, four 6 um fingers each
-   * - 6
+   * - ``tail``
      - tail, in two halves of four 6 um fingers
-   * - 7, 8
+   * - ``pair_bottom``, ``pair_top``
      - input pair and tail sense device, twelve quarter devices of one 20 um
        finger each
 
 .. image:: layout/ota1.png
-   :width: 600
+   :width: 400
 
 The input pair is common-centroid. The two rows read ``inp inn sense sense
 inn inp`` and ``inn inp sense sense inp inn``, so both input devices have
 their centroid at the centre of the array, and the sense device, which copies
-an input device's junctions, sits in the middle columns between them.
+an input device's junctions, sits in the middle columns between them. The
+multi-finger devices (sinks, top sources, tail) are placed by two short
+procedures of ``ota1.tcl`` (``place_fingers`` and ``place_finger_row``),
+because the row procedures of ``tracks.tcl`` draw single fingers. One
+generator instance for each half keeps the extracted netlist at 52 devices.
+
+outp, outn, topp and topn never leave their half (``check_halves``), and
+neither do the fold nodes outside the two pair rows. Inside those rows they
+cannot. A common centroid puts quarter devices of each input on both sides
+of the centre line, and the drain of every quarter device is its fold node,
+so inp, inn, foldp and foldn cross the centre line in the channels of the
+pair rows only. Their tracks swap order between the two rows, so each net of
+a pair has the same neighbours. The crossed sinks take sinkp and sinkn across
+as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Distance from the centre line, um
+     - Spines
+   * - 0, 1
+     - tail, leak (one on each side)
+   * - 6
+     - inp (left), inn (right)
+   * - 13, 18, 19.5, 24
+     - sink, fold, top and output of each half
+   * - 29
+     - cmc (sink rows), vbp (source and tail rows)
+   * - 30.5, 31.5
+     - vss, vdd
+
+The first drawing of ``ota1`` came from the channel router, which ran every
+net across the whole width. The couplings below are sums of the capacitors
+in ``build/extracted/ota1.spice`` (``signoff extract signoff/int1.toml
+ota1``) for both drawings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Channel router, fF
+     - Own tracks, fF
+   * - outp, outn
+     - 3.17
+     - 0
+   * - foldp, foldn
+     - 10.06
+     - 3.92
+   * - inp, inn
+     - 10.82
+     - 2.88
+   * - topp, topn
+     - 1.75
+     - 0
+   * - outp, outn, total
+     - 31.0, 32.0
+     - 15.0, 15.0
+   * - foldp, foldn, total
+     - 83.1, 73.6
+     - 51.0, 52.3
+   * - topp, topn, total
+     - 32.0, 24.0
+     - 10.0, 10.0
+   * - whole cell (``wiring_fF``)
+     - 834
+     - 676
+
+The cell shrank from 83.3 x 188.2 um to 63.4 x 177.9 um. What is left
+between foldp and foldn lies in the pair rows. The two halves differ by
+1.3 fF on the fold nodes, mostly to the rails, and sinkp couples 1.3 fF to
+leak where sinkn has 0.06 fF, because sinkp's crossing track in ``sink_b``
+lies under the leak track of the next row.
+
+The benches that hold ``ota1`` were run at tt with ``signoff sim
+signoff/ishotdeltasigma.toml BENCH --corner tt`` on both drawings. In the
+second run ``ota2`` was extracted as well. With ``clockgen`` extracted too,
+``int1_loop`` gives the same figures to 0.001 deg. ``twin_loop`` holds
+``bias`` and ``sc1`` only and gives 88.66 deg on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (bench)
+     - Channel router
+     - Own tracks
+   * - ota1_gain, dB (``ota1_ac``)
+     - 77.13
+     - 77.13
+   * - unity gain, MHz (``ota1_ac``)
+     - 2.575
+     - 2.590
+   * - int1_pm, deg (``int1_loop``)
+     - 86.04
+     - 86.36
+   * - int1_cm_pm, deg (``int1_loop``)
+     - 88.00
+     - 88.10
+   * - differential unity gain in phase 1, MHz (``int1_loop``)
+     - 1.605
+     - 1.619
+   * - summing nodes, V (``int1_loop``)
+     - 0.202 to 0.726
+     - 0.201 to 0.727
+
+ota2
+----
+
+``ota2.tcl`` draws the second integrator's OTA on tracks and spines of its
+own, with the positive output's half (outp, foldp, sinkp, topp) on the left.
+All its devices are single fingers. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - ``sink``
+     - folding sinks, one 8 um finger each
+   * - ``cascode``
+     - sink cascode, fold cascode (one 4 um finger), and the PMOS output
+       dummy beside the fold cascode's drain
+   * - ``mirror``
+     - the sense mirror's input on the centre line and its four outputs,
+       two on each side, each with its PMOS dummy beside it
+   * - ``top_cascode``
+     - PMOS cascode with the NMOS output dummy beside its drain
+   * - ``source``
+     - tail in two 6 um halves, top sources
+   * - ``pair_bottom``, ``pair_top``
+     - input pair and tail sense device in quarter devices of 2.5/1 um, in
+       the same two-row cross as ``ota1``
+
+.. image:: layout/ota2.png
+   :width: 300
+
+The schematic's multi-finger devices are drawn as parallel single fingers of
+the same total width (each input and the sense device as four 2.5 um
+quarters, the tail as two 6 um halves, the 2 x 2 um fold cascode as one 4 um
+finger). LVS merges parallel devices, so the schematic is unchanged. outp,
+outn, sinkp, sinkn, topp and topn stay in their halves. inp, inn, foldp and
+foldn cross the centre line in the pair rows, because the common centroid
+puts quarter devices of each input, with their fold drains, on both sides. In the first drawing the
+pair rows had their tracks in the same order, and the halves differed by
+2.7 fF on the inputs (14.6 and 12.0 fF) and by 2.6 fF in fold-to-tail
+coupling. With the order swapped in the upper row they agree within 0.6 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Positive half, fF
+     - Negative half, fF
+   * - output
+     - 9.58
+     - 9.58
+   * - fold
+     - 21.87
+     - 22.46
+   * - input
+     - 13.30
+     - 13.18
+   * - top
+     - 6.66
+     - 6.66
+   * - sink
+     - 4.62
+     - 4.62
+
+outp and outn do not couple, foldp and foldn couple by 2.67 fF and inp and
+inn by 3.10 fF. The cell is 48.4 x 100.5 um with 265 fF of wiring, and Magic
+extracts 37 devices for the schematic's 27. ``int2_loop`` at tt (``signoff
+sim signoff/ishotdeltasigma.toml int2_loop --corner tt``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - ``ota2`` schematic
+     - ``ota2`` extracted
+     - ``ota2``, ``comparator`` and ``clockgen`` extracted
+   * - int2_pm, deg
+     - 83.73
+     - 81.67
+     - 81.66
+   * - int2_cm_pm, deg
+     - 83.67
+     - 83.82
+     - 83.81
+   * - differential unity gain in phase 1, MHz
+     - 5.32
+     - 5.06
+     - 5.07
+   * - c2, d2
+     - 0.1499, 0.0449
+     - 0.1499, 0.0449
+     - 0.1499, 0.0449
+
+The fold nodes carry about 22 fF of wiring against the 3 fF that the
+schematic estimated, which lowers the non-dominant pole and takes 2 deg off
+the margin in phase 1.
+
+comparator
+----------
+
+The StrongARM core is mirrored about the centre line, with the inp side
+(drainp, outp) on the left. The enable latch, the strobe gate and the SR
+latch sit in rows above it. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - ``caps``
+     - the 10 fF units of tail (on the centre line), drains and outputs,
+       and of bitb (left) and bit (right)
+   * - ``core_n``
+     - tail in two 1 um halves, input devices, NMOS of the regenerative
+       pair
+   * - ``core_p``
+     - PMOS of the regenerative pair, output and drain precharge
+   * - ``latch_n``, ``latch_p``
+     - decision detectors at the outer ends (setbit left, clrbit right),
+       the bitb NOR on the left and the bit NOR on the right
+   * - ``enable_n``, ``enable_p``
+     - enable latch and strobe gate
+   * - ``enable_caps``
+     - the 10 fF units of enableb and enable
+
+.. image:: layout/comparator.png
+   :width: 300
+
+The schematic's 2 um tail is drawn as two parallel 1 um halves so that the
+core is an exact mirror image. Each cross-coupled device takes the other
+half's output on its gate, so outp and outn cross the centre line in the
+gate channels of both core rows. There they run between a vss and a vdd
+shield track, in swapped order in the two rows, and strobe, which has a
+spine on each side, never lies beside them. drainp and drainn stay in their
+halves. The first drawing had strobe's tracks running to one spine on the
+right and the output tracks beside strobe and the inputs. It decided the
+-1 mV cycles of ``comparator_check`` wrong
+(doc/failures/comparator_layout_offset.rst). The loads now agree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (from ``build/extracted/comparator.spice``)
+     - First drawing, fF
+     - Shielded, fF
+   * - outp, outn, total
+     - 18.19, 18.36
+     - 20.43, 20.45
+   * - drainp, drainn, total
+     - 8.93, 8.99
+     - 9.42, 9.42
+   * - outp, outn to strobe
+     - 1.11, 1.15
+     - 0.59, 0.58
+   * - drainp, drainn to strobe
+     - 0.21, 0.35
+     - 0.35, 0.35
+   * - outp to inp and inn, outn to inn and inp
+     - 0.05, 0.08 and 0.24, 0.28
+     - 0.04, 0.08 and 0.04, 0.09
+
+outp and outn couple to each other by 2.1 fF through the crossing. Each
+also couples by about 1.3 fF to the SR latch output of its own side (outp to
+bitb, outn to bit). The cell is 46.4 x 115.3 um with 249 fF of wiring.
+``comparator_check`` at tt, with ``clockgen`` and ``dacdrive`` from the same
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - resolve_ns
+     - 2.23
+     - 4.09
+   * - decisions_ok, reset_ok
+     - 1, 1
+     - 1, 1
+
+The decision time is taken from phi1 crossing mid-rail, and phi1's edge is
+slower on the extracted clock generator (below).
+
+clockgen
+--------
+
+Phase set 1 lies left of the centre line and set 2 is its mirror image. The
+clock input inverter, the clock buffer and the reset inverter stand on the
+centre line, one in each pair of rows. The rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices of each set
+   * - ``caps``
+     - the five 10 fF units of the slow stages
+   * - ``nor_n``, ``nor_p``
+     - cross-coupled NOR, first two non-overlap stages
+   * - ``phase_n``, ``phase_p``
+     - last non-overlap stage, split inverter, phi and phib drivers
+   * - ``delay_n``, ``delay_p``
+     - bottom-plate delay, split inverter, phid and phidb drivers
+
+.. image:: layout/clockgen.png
+   :width: 350
+
+Every net of a set stays in its half except phi1d and phi2d, which each NOR
+takes from the other set and which therefore cross in the gate channels of
+the NOR rows. The two sets' nets agree within 0.4 fF. The slow nodes carry
+12 to 24 fF of wiring (gap1a 12.5, gap1b 15.1, phase1_b 23.8, delay1 20.4,
+phase1d_b 17.6 fF) beside their 10 fF units, against the 1 fF that the
+schematic estimated, mostly in the metal4 spines that join the capacitor
+row to the stages. The cell is 62.4 x 112.0 um with 296 fF of wiring.
+``clockgen_check`` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - nonoverlap_ns
+     - 8.47
+     - 13.99
+   * - phid_delay_ns
+     - 5.85
+     - 12.57
+   * - edge_ns
+     - 2.26
+     - 3.54
+   * - swing_v
+     - 1.2
+     - 1.2
+
+Every stage is slower by about the ratio of its total load, so the
+non-overlap and the bottom-plate delay roughly double. The non-overlap only
+grows, and at 150 kHz 14 ns is 0.4 % of a phase. The other corners were not
+run on the drawn cell.
 
 sc1 and sc1_bare
 ----------------
@@ -674,7 +1043,9 @@ minutes.
 Results
 -------
 
-From ``signoff run signoff/int1.toml`` (extracted layout):
+From ``signoff run signoff/int1.toml --only drawn,drc,lvs,pex`` and
+``signoff run signoff/int2.toml --only drawn,drc,lvs,pex`` (extracted
+layout):
 
 .. list-table::
    :header-rows: 1
@@ -686,9 +1057,9 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - DRC
      - LVS
    * - ``ota1``
-     - 83.3 x 188.2
-     - 15,681
-     - 834
+     - 63.4 x 177.9
+     - 11,280
+     - 676
      - clean
      - 24 devices, 11 ports
    * - ``sc1``
@@ -709,11 +1080,30 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - 217
      - clean
      - 13 devices, 7 ports
+   * - ``ota2``
+     - 48.4 x 100.5
+     - 4,866
+     - 265
+     - clean
+     - 27 devices, 11 ports
+   * - ``comparator``
+     - 46.4 x 115.3
+     - 5,348
+     - 249
+     - clean
+     - 54 devices, 9 ports
+   * - ``clockgen``
+     - 62.4 x 112.0
+     - 6,989
+     - 296
+     - clean
+     - 68 devices, 13 ports
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
 nets, which includes the bottom plates of the capacitor array. The same run
-gives ota1_gain on the extracted ``ota1`` from 69.4 dB (ss_hot) to 79.1 dB,
-with the bench's ``bias`` cell extracted too.
+gave ota1_gain on the channel router's ``ota1`` from 69.4 dB (ss_hot) to
+79.1 dB, with the bench's ``bias`` cell extracted too. The ``ota1`` of its
+own tracks was run at tt only (above).
 
 What extraction changed
 -----------------------
@@ -796,6 +1186,7 @@ Checks and faults
 -----------------
 
 ``tests/faults/int1_dummy_drain_open.patch`` moves the drain of the NMOS
-output dummy of ``ota1`` onto a net of its own. The ``[[fault]]`` entry in
-``signoff/int1.toml`` expects LVS of ``ota1`` to fail, which it does with the
-dummy's drain missing from ``outp``.
+output dummy in the half table of ``ota1.tcl`` onto a net of its own, so
+both NMOS output dummies lose their drains. The ``[[fault]]`` entry in
+``signoff/int1.toml`` expects LVS of ``ota1`` to fail, and ``signoff run
+signoff/int1.toml --only faults`` passes with it.
