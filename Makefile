@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ota1 sc1 sc1_bare bias dacdrive
+LAYOUTS := ota1 sc1 sc1_bare bias dacdrive sc2
 
 .PHONY: all sim test python-packages unit layout signoff pending blocks crossings vt-sweep plots clean
 
@@ -45,6 +45,7 @@ build/layout/%.gds: scripts/layout/%.tcl scripts/layout/common.tcl
 
 build/layout/sc1_bare.gds: scripts/layout/sc1.tcl
 build/layout/dacdrive.gds: scripts/layout/tracks.tcl
+build/layout/sc2.gds: scripts/layout/tracks.tcl
 
 # every configuration, whole
 signoff: layout

@@ -191,39 +191,4 @@ xrefresh_out_p_n refresh_out_n phi2b outn vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 a
 xrefresh_vbn_n refresh_cmc_n phi1 vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xrefresh_cmc_n refresh_cmc_n phi2 cmc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 
-* wire loads
-cw_y1p y1p vss 3f
-cw_y1n y1n vss 3f
-cw_sample_plate_p sample_plate_p vss 2f
-cw_sample_plate_n sample_plate_n vss 2f
-cw_dac_plate_p dac_plate_p vss 1f
-cw_dac_plate_n dac_plate_n vss 1f
-cw_top_p top_p vss 2f
-cw_top_n top_n vss 2f
-cw_sump sump vss 2f
-cw_sumn sumn vss 2f
-cw_outp outp vss 3f
-cw_outn outn vss 3f
-cw_cmc cmc vss 2f
-cw_vbn vbn vss 2f
-cw_vcm vcm vss 3f
-cw_vcmi vcmi vss 3f
-cw_phi1 phi1 vss 3f
-cw_phi1b phi1b vss 3f
-cw_phi1d phi1d vss 3f
-cw_phi1db phi1db vss 3f
-cw_phi2 phi2 vss 3f
-cw_phi2b phi2b vss 3f
-cw_phi2d phi2d vss 2f
-cw_phi2db phi2db vss 2f
-cw_dacp_vdd_b dacp_vdd_b vss 1f
-cw_dacp_vss dacp_vss vss 1f
-cw_dacn_vdd_b dacn_vdd_b vss 1f
-cw_dacn_vss dacn_vss vss 1f
-cw_rst rst vss 3f
-cw_rstb rstb vss 2f
-cw_refresh_out_p refresh_out_p vss 1f
-cw_refresh_out_n refresh_out_n vss 1f
-cw_refresh_cmc_p refresh_cmc_p vss 1f
-cw_refresh_cmc_n refresh_cmc_n vss 1f
 .ends sc2

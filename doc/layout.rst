@@ -1,15 +1,16 @@
-Layout of the first integrator
-==============================
+Layout of the core cells
+========================
 
-The first integrator (``ota1``, ``sc1`` and ``sc1_bare``) and the bias
-generator (``bias``) are drawn by Tcl scripts for Magic in
-``scripts/layout/``. Every device is an instance of the
-kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
+The first integrator (``ota1``, ``sc1`` and ``sc1_bare``), the bias
+generator (``bias``) and, of the second integrator's configuration,
+``dacdrive`` and ``sc2`` are drawn by Tcl scripts for Magic in
+``scripts/layout/``. Every device is an instance of the kit's generators
+(``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
 from tables at the top of the cell's script and wired with plain
 rectangles. ``make layout`` runs Magic in batch and writes
-``build/layout/CELL.gds`` (about 2 CPU seconds for all four), and
-``signoff/int1.toml`` checks the cells with the kit's KLayout deck, Magic and
-netgen, and extracts them.
+``build/layout/CELL.gds`` (a few CPU seconds for all of them), and
+``signoff/int1.toml`` and ``signoff/int2.toml`` check the cells with the
+kit's KLayout deck, Magic and netgen, and extract them.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +19,11 @@ netgen, and extracts them.
      - Contents
    * - ``scripts/layout/common.tcl``
      - device and capacitor generation and placement, the row placer and
-       channel router of ``ota1`` and ``bias``, stubs
+       channel router of ``ota1``, stubs
+   * - ``scripts/layout/tracks.tcl``
+     - rows at explicit places, channels of named tracks, metal4 spines,
+       mirrored tables and the check that each half's nets keep to their
+       side
    * - ``scripts/layout/ota1.tcl``
      - the OTA's rows
    * - ``scripts/layout/sc1.tcl``
@@ -28,6 +33,10 @@ netgen, and extracts them.
      - ``sc1.tcl`` without the leakage dummies and the leakage twin
    * - ``scripts/layout/bias.tcl``
      - the rows of ``bias``
+   * - ``scripts/layout/dacdrive.tcl``
+     - the mirrored halves of ``dacdrive``
+   * - ``scripts/layout/sc2.tcl``
+     - the mirrored halves of ``sc2``, its capacitor map and switch rows
    * - ``scripts/layout/png.py``
      - the pictures in ``doc/layout/``
 
@@ -670,6 +679,162 @@ cell moves none of them by more than 0.01.
 
 The ``ota1_ac`` run takes 12 CPU seconds and ``int1_loop`` about 3 CPU
 minutes.
+
+sc2
+---
+
+``sc2`` is drawn like ``sc1``, with the positive half on the left of a
+vertical centre line and the negative half its mirror image. Each half has
+its capacitor array at the bottom and its switches in seven rows above it.
+Every row has one device on the centre line (a plate short switch, an
+equaliser of the summing nodes or outputs, or the cmc reset), whose
+diffusions jog 1.8 um out to their own halves before they rise. The devices
+of a half stand 6, 10.5, 15 um and so on from the centre line, and every
+dummy stands directly beside its partner with its drain towards it. The
+metal4 spines run between the two arrays: cmc on the centre line, the clocks
+and resets 1 to 7 um from it, then vcm, vcmi, the rails, and the half's own
+nets out to 18 um. The cell is 155.9 x 221.0 um.
+
+.. image:: layout/sc2.png
+   :width: 400
+
+Each half holds its capacitors as 5 x 7 cmim units of 5.72 um (50 fF) on an
+8.5 um pitch, inside a ring of dummy units. The map of the positive half, top
+row first, has the centre line on its right:
+
+.. code-block:: text
+
+   . . . . . . .
+   . U I I I R .
+   . D I I I C .
+   . I I I I . .
+   . . S S S d .
+   . . I I I I .
+   . D I I I C .
+   . U I I I . .
+   . . . . . . .
+
+.. list-table::
+   :header-rows: 1
+
+   * - Letter
+     - Capacitor
+     - Plates (top, bottom)
+     - Units per half
+   * - I
+     - Ci2
+     - sum, out
+     - 20
+   * - S
+     - Cs2
+     - top, sample_plate
+     - 3
+   * - d
+     - Cd2 (5.42 um)
+     - top, dac_plate
+     - 1
+   * - U
+     - output load to vdd
+     - out, vdd
+     - 2
+   * - D
+     - output load to vss
+     - out, vss
+     - 2
+   * - C
+     - Cc
+     - cmc, out
+     - 2
+   * - R
+     - Cr
+     - refresh_cmc, refresh_out
+     - 1
+   * - .
+     - dummy
+     - vss, vss
+     - 32 (28 in the ring)
+
+The three Cs2 units are the middle of the fifth row, and the twenty Ci2 units
+are placed point-symmetrically about the middle one, so Cs2 and Ci2 share
+their centroid and a linear gradient leaves c2 where it is. Cd2 is a single
+unit and cannot share it. It sits at the inner end of the Cs2 row, two
+pitches from the centroid, on the same top-plate track. The load and Cc
+pairs are symmetric about the middle row. ``place_unit`` would put the
+TopMetal1 tab 3 um from the centre, beyond the edge of a unit this small, so
+``sc2.tcl`` places its units with its own ``place_small_unit``, whose tab
+rises 1 um from the centre (doc/failures/sc2_small_unit_tab.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - On the centre line
+     - Each half, from the centre line outwards
+   * - s1
+     - ``xshort_n``
+     - its plate dummy, then the Cs2 input switches, each with its dummy
+   * - s2
+     - ``xshort_p``
+     - its plate dummy, then the vcm and DAC switches of the Cd2 plate, each
+       with its dummy
+   * - s3
+     - ``xreset_sum_n``
+     - its dummy, the top-plate vcmi switch and its dummy, then the two
+       summing switches, each between its top-plate and summing-node dummies
+   * - s4
+     - ``xreset_sum_p``
+     - its dummy, then the summing-node vcmi reset and its dummy
+   * - s5
+     - ``xreset_out_n``
+     - the output vcm resets
+   * - s6
+     - ``xreset_out_p``
+     -
+   * - s7
+     - ``xreset_cmc``
+     - the six refresh switches of Cr
+
+From ``build/extracted/sc2.spice`` (``signoff extract signoff/int2.toml
+sc2``), each summing node carries 116 fF of wiring, 49.7 fF of it to its own
+output along the Ci2 array and 40.8 fF to vss. Each output carries 133 fF,
+each top plate 43 fF (12.4 fF of it to its Cs2 plate) and each Cd2 plate
+32 fF. Every figure of the positive half equals its negative partner's. The
+halves couple only inside the devices on the centre line, by 0.39 fF (outp,
+outn), 0.35 fF (sump, sumn) and 0.32 fF (the Cs2 plates).
+
+The figures below come from ``signoff sim signoff/ishotdeltasigma.toml
+int2_loop --corner tt``, first with ``sc2`` from its schematic (with its
+estimated wire loads) and then extracted. ``bias`` and ``dacdrive`` are
+extracted in both runs, the other cells come from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ``int2_loop`` at tt
+     - ``sc2`` schematic
+     - ``sc2`` extracted
+   * - int2_pm, deg
+     - 83.73
+     - 85.62
+   * - int2_cm_pm, deg
+     - 83.67
+     - 85.24
+   * - differential unity gain, phase 1 and phase 2, MHz
+     - 5.32, 2.90
+     - 3.71, 2.21
+   * - c2
+     - 0.1499
+     - 0.1550
+   * - d2
+     - 0.0449
+     - 0.0436
+
+The extracted capacitance slows the loop by a quarter to a third and raises
+both margins. c2 rises by 3.4 % and d2 falls by 2.8 %. Magic adds 12.4 fF beside
+Cs2's 150 fF, 50 fF beside Ci2's 1 pF, and under 1 fF beside Cd2's 45 fF, so
+d2 / (2 a1 c2) now stands about 6 % below 1. The model takes both
+coefficients from this bench at its own corner, so its SNDR already sees
+them, but the modulator and model benches have not been run on this layout.
 
 Results
 -------
