@@ -5,8 +5,9 @@ CONFIG := signoff/ishotdeltasigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := ota1 sc1 sc1_bare bias dacdrive sc2
+LAYOUTS := ota1 sc1 sc1_bare bias dacdrive sc2 reference
 
 .PHONY: all sim test python-packages unit layout signoff pending blocks crossings vt-sweep plots clean
 
@@ -46,6 +47,15 @@ build/layout/%.gds: scripts/layout/%.tcl scripts/layout/common.tcl
 build/layout/sc1_bare.gds: scripts/layout/sc1.tcl
 build/layout/dacdrive.gds: scripts/layout/tracks.tcl
 build/layout/sc2.gds: scripts/layout/tracks.tcl
+
+# Magic writes rhigh without nSD and EXTBlock, so they are added to its GDS
+build/layout/reference.gds: scripts/layout/reference.tcl scripts/layout/tracks.tcl scripts/layout/common.tcl \
+		scripts/layout/rhigh_layers.py
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/reference.log 2>&1
+	@test -f $@ || { tail -20 build/layout/reference.log; exit 1; }
+	$(PYTHON_EXE) scripts/layout/rhigh_layers.py $@ || { rm -f $@; exit 1; }
 
 # every configuration, whole
 signoff: layout

@@ -50,15 +50,4 @@ xcvcmi_dn7 vcmi vss cap_cmim w=30u l=30u
 xcvcmi_dn8 vcmi vss cap_cmim w=30u l=30u
 xcvcmi_dn9 vcmi vss cap_cmim w=30u l=30u
 
-* wire loads
-cw_vcm vcm vss 5f
-cw_vcmi vcmi vss 5f
-cw_tap1 tap1 vss 1f
-cw_tap2 tap2 vss 1f
-cw_tap3 tap3 vss 1f
-cw_tap4 tap4 vss 1f
-cw_tap6 tap6 vss 1f
-cw_tap7 tap7 vss 1f
-cw_vlift vlift vss 3f
-
 .ends reference

@@ -3,9 +3,9 @@ Layout of the core cells
 
 The first integrator (``ota1``, ``sc1`` and ``sc1_bare``), the bias
 generator (``bias``) and, of the second integrator's configuration,
-``dacdrive`` and ``sc2`` are drawn by Tcl scripts for Magic in
+``dacdrive``, ``sc2`` and ``reference`` are drawn by Tcl scripts for Magic in
 ``scripts/layout/``. Every device is an instance of the kit's generators
-(``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
+(``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rhigh`` and ``cap_cmim``), placed
 from tables at the top of the cell's script and wired with plain
 rectangles. ``make layout`` runs Magic in batch and writes
 ``build/layout/CELL.gds`` (a few CPU seconds for all of them), and
@@ -37,6 +37,10 @@ kit's KLayout deck, Magic and netgen, and extract them.
      - the mirrored halves of ``dacdrive``
    * - ``scripts/layout/sc2.tcl``
      - the mirrored halves of ``sc2``, its capacitor map and switch rows
+   * - ``scripts/layout/reference.tcl``
+     - the divider row and the decoupling rows of ``reference``
+   * - ``scripts/layout/rhigh_layers.py``
+     - the nSD and EXTBlock layers that Magic leaves off rhigh
    * - ``scripts/layout/png.py``
      - the pictures in ``doc/layout/``
 
@@ -835,6 +839,56 @@ Cs2's 150 fF, 50 fF beside Ci2's 1 pF, and under 1 fF beside Cd2's 45 fF, so
 d2 / (2 a1 c2) now stands about 6 % below 1. The model takes both
 coefficients from this bench at its own corner, so its SNDR already sees
 them, but the modulator and model benches have not been run on this layout.
+
+reference
+---------
+
+The divider's ten rhigh segments (0.5 x 31 um, 100 kOhm each) stand in one
+row at a 3 um pitch, closed at each end by a dummy segment with both heads
+on vss, and each segment has its own guard ring on vss. Along the row the
+segments read
+
+.. code-block:: text
+
+   dummy rtop1 rbot2 rtop2 rbot1 rmid rbot4 rtop5 rtop4 rtop3 rbot3 dummy
+
+Counted in pitches from the middle of the row (-4.5 to 4.5), the positions
+of the segments below vcmi (rbot1 to rbot4) add up to zero, and those below
+vcm and below vlift to half a pitch. Ten positions symmetric about the
+middle leave no odd group a sum of zero, so half a pitch is the best that
+vcm (five segments) and vlift (one) can get. A gradient of 1 % per pitch in
+the sheet resistance then leaves vcmi where it is and moves vcm by 0.6 mV at
+1.2 V, where the segments in chain order would move it by 15 mV. The heads
+rise and drop on metal2 into a channel of tracks above and one below the
+row, where the taps are joined.
+
+Above the divider, the 25 decoupling units (30 um, 1.35 pF) stand in five
+rows of five, from the bottom: vcm to vss, vcm to vdd, vcmi to vdd, one
+vcmi to vdd beside four vcmi to vss, and vcmi to vss. Each row has a channel
+above it, and four spines at the right join the channels to the divider's.
+The cell is 176.5 x 231.6 um.
+
+.. image:: layout/reference.png
+   :width: 400
+
+Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), so neither the
+kit's deck nor Magic reading the GDS back would see a resistor there. The
+Makefile's rule for ``build/layout/reference.gds`` therefore runs
+``scripts/layout/rhigh_layers.py`` after Magic. It adds both layers over
+each resistor's poly, heads included, grown by 0.18 um, which is how Magic's
+own GDS output rules derive them, and it fails if the GDS holds no rhigh
+body. The segments are generated with 'bar 0' (CntB.h1). The ring of each
+segment carries metal1 narrower than a via1, so its tap gets a pad at the
+corner (doc/failures/reference_ring_tap.rst).
+
+With ``reference`` extracted, ``signoff sim signoff/ishotdeltasigma.toml
+int2_loop --corner tt`` gives the same figures as with its schematic, to
+four digits (c2 0.1550, d2 0.04364, int2_pm 85.62 deg). ``signoff sim
+signoff/ishotdeltasigma.toml int1_leak --corner tt`` gives leak_ratio 5.451
+against 5.467 and the same bare charge (-0.00768 fC). Its five mismatch
+samples are drawn afresh once the divider's netlist changes, and lie between
+0.00079 and 0.040 against 0.00022 and 0.026 before, far below the row in
+both cases.
 
 Results
 -------
