@@ -139,7 +139,7 @@ copy (CI run of 069ef3b):
 |---|---|---|
 | `bias_vbpc_diode_inverted` | the vbpc diode of `bias` drawn and netlisted with W and L exchanged | `ota1_gain`, 55.8 dB at ss_hot |
 | `int1_dummy_drain_open` | an ota1 output dummy's drain left off outp in the layout | `lvs:ota1` in `int1` |
-| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area | `sndr`, -1.0 to 66.3 dB |
+| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area, in the schematic and the layout | `sndr`, -1.0 to 66.3 dB (before `sc2` was drawn) |
 | `decimator_comb_wrong_delay` | the second comb subtracts the first comb's delay register | `decimator_bench`, 509 of 509 words |
 
 ## Cost
