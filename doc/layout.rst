@@ -47,8 +47,8 @@ kit's KLayout deck, Magic and netgen, and extract them.
 Floorplan and wiring
 --------------------
 
-In ``ota1`` and ``bias``, the shared procedures ``place_rows`` and ``wire``
-place and wire every net. Devices sit in rows, bottoms aligned, with 1.5 um
+In ``ota1``, the shared procedures ``place_rows`` and ``wire`` place and
+wire every net. Devices sit in rows, bottoms aligned, with 1.5 um
 between neighbours. Each row
 has a channel of horizontal metal3 tracks below it for its gates and another
 above it for drains, sources, guard rings and capacitor plates, one track per
@@ -57,14 +57,16 @@ metal4 spines to the right of the rows join the tracks of a net that appears
 in more than one channel. Ports are labelled on their spines in the order of
 the ``.subckt`` line (``vbn`` in ``ota1``, and ``vlift``, ``phi2d`` and
 ``phi2db`` in ``sc1_bare``, only have a label on a short piece of metal4,
-because no device uses them). ``sc1`` places and wires its own nets, as its
-section describes.
+because no device uses them). The other cells place and wire their own
+nets. Their scripts give each device's place, and each net's track in every
+channel and the place of its spines, and they draw them with the procedures
+of ``tracks.tcl`` (``sc1`` with its own, as its section describes).
 
 Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
 vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
-and substrate are tied inside every cell. A unit whose entry ends in
-``well NET`` has its ring and n-well on ``NET`` instead (only the level
-device of ``bias`` uses this). The gate contacts are at the
+and substrate are tied inside every cell. A unit of ``bias`` with a
+trailing well net has its ring and n-well on that net instead (only the
+level device uses this). The gate contacts are at the
 bottom of each device, with the fingers joined by the generator's gate bar.
 
 The generators are called with two settings off their defaults, because the
@@ -644,42 +646,52 @@ finger of the vbp family, and the vbn diode has the 8 um finger of the vbn
 family. The two 0.5 um vbpc devices are neighbours as well.
 
 The level device (``Xnclevel``) has its source and body on vbnc, so its
-entry ends in ``well vbnc`` and it gets an n-well of its own. It is placed
-2.5 um from the vdd well beside it, because NW.b1 needs 1.8 um between wells
-on different nets. ``bias.tcl`` also widens the capacitor slot to 31.2 um
-for the 30 um unit.
+entry ends in the well net vbnc and it gets an n-well of its own. It is
+placed 2.5 um from the vdd well beside it, because NW.b1 needs 1.8 um
+between wells on different nets.
 
-The cell is 62.9 x 88.7 um (5,576 um²). Magic extracts 24 MOS fingers and
-the cmim, which LVS matches to the schematic once parallel fingers are
-merged, and 217 fF of wiring capacitance. The schematic's wire-load
-capacitors were removed once the cell was drawn, because the extracted
-netlist now carries them.
+``bias.tcl`` gives every device its x and every net its track in each
+channel, in the form of ``dacdrive.tcl``. Each row has its gate channel
+below it and its drain, source and ring channel above it, and the metal4
+spines of ibias, psink, vbpc, vbp, vbnc, vbn, vdd and vss stand at the right
+of the rows, 55 to 62 um from the left edge. The first drawing of the cell
+was placed and wired by the channel router of ``common.tcl``, with the same
+rows. The cell is 62.2 x 85.5 um (5,320 um²), against 62.9 x 88.7 um then.
+Magic extracts 24 MOS fingers and the cmim, which LVS matches to the
+schematic once parallel fingers are merged, and 210 fF of wiring
+capacitance (217 fF on the first drawing).
 
-With ``bias`` extracted as well, ``signoff sim signoff/ishotdeltasigma.toml
+The figures below come from ``signoff sim signoff/ishotdeltasigma.toml
 ota1_ac --corner tt`` and ``signoff sim signoff/ishotdeltasigma.toml
-int1_loop --corner tt`` give the figures below (``bias``, ``ota1`` and
-``sc1`` extracted, the other cells from their schematics). The drawn bias
-cell moves none of them by more than 0.01.
+int1_loop --corner tt`` with ``bias`` extracted from each drawing, on the
+present ``ota1`` and ``sc1``, also extracted. The other cells of the benches
+come from their schematics, except ``reference``, which is extracted in the
+second column. The two drawings give the same figures to 0.01.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
-     - Schematic
-     - Extracted, ``bias`` from its schematic
-     - Extracted, ``bias`` drawn
+     - ``bias`` on the channel router
+     - ``bias`` on its own tracks
    * - ota1_gain, dB
      - 77.13
      - 77.13
-     - 77.13
    * - int1_pm, deg
-     - 86.60
-     - 86.57
-     - 86.57
+     - 86.11
+     - 86.11
    * - int1_cm_pm, deg
-     - 88.12
-     - 87.88
-     - 87.89
+     - 88.00
+     - 88.00
+   * - summing nodes, V
+     - 0.202 to 0.725
+     - 0.202 to 0.725
+
+When ``bias`` was first drawn, before the leakage twin and the mirrored
+``sc1``, the same benches gave ota1_gain 77.13 dB, int1_pm 86.57 deg and
+int1_cm_pm 87.89 deg, against 77.13 dB, 86.57 deg and 87.88 deg with
+``bias`` from its schematic and 77.13 dB, 86.60 deg and 88.12 deg on the
+schematics alone.
 
 The ``ota1_ac`` run takes 12 CPU seconds and ``int1_loop`` about 3 CPU
 minutes.
@@ -923,11 +935,43 @@ From ``signoff run signoff/int1.toml`` (extracted layout):
      - clean
      - 99 devices, 29 ports
    * - ``bias``
-     - 62.9 x 88.7
-     - 5,576
-     - 217
+     - 62.2 x 85.5
+     - 5,320
+     - 210
      - clean
      - 13 devices, 7 ports
+
+From ``signoff run signoff/int2.toml --only drawn,drc,lvs,pex``, which
+checks ``bias`` again among the cells of the second integrator's
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Wiring capacitance (fF)
+     - DRC
+     - LVS
+   * - ``dacdrive``
+     - 39.5 x 29.2
+     - 1,151
+     - 76
+     - clean
+     - 20 devices, 9 ports
+   * - ``sc2``
+     - 155.9 x 221.0
+     - 34,458
+     - 977
+     - clean
+     - 137 devices, 26 ports
+   * - ``reference``
+     - 176.5 x 231.6
+     - 40,854
+     - 509
+     - clean
+     - 35 devices and 2 dummy segments, 5 ports
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
 nets, which includes the bottom plates of the capacitor array. The same run

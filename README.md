@@ -56,9 +56,9 @@ the testbenches include.
 | ibias | in | 2 µA into a diode-connected NMOS |
 | bit | out | 1 for a positive decision, stable at the falling edge of clk |
 
-`bias`, `ota1`, `sc1` and `sc1_bare` are drawn in Magic by the scripts in
-`scripts/layout/`, and every row that uses them runs on their extracted
-netlists.
+`bias`, `ota1`, `sc1`, `sc1_bare`, `dacdrive`, `sc2` and `reference` are
+drawn in Magic by the scripts in `scripts/layout/`, and every row that uses
+them runs on their extracted netlists.
 
 The real-number loop model is `model/modulator_model.sv`, with its testbench
 `model/model_tb.sv`. Its terms come from block simulations at each corner
@@ -219,7 +219,7 @@ everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | the layouts, then the five modulator transients at tt, with their figures |
-| `make layout` | the drawn cells (`bias`, `ota1`, `sc1`, `sc1_bare`) from their Magic scripts into `build/layout/` |
+| `make layout` | the drawn cells (`bias`, `ota1`, `sc1`, `sc1_bare`, `dacdrive`, `sc2`, `reference`) from their Magic scripts into `build/layout/` |
 | `make test` | installs the pinned scipy if it is missing, then the measurement tests, the layouts, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `make blocks` | the clock generator and comparator checks at the four corners (no rows) |
 | `make crossings` | each block's shortest benches at four corners outside the specification (no rows, not in CI) |
@@ -234,6 +234,6 @@ everything that failed is on the pending list.
 - `doc/model.rst`: the loop model, where each of its terms comes from, and its figures
 - `doc/design_review.rst`: the design review's findings and the run that covers each
 - `doc/leakage.rst`: the leakage technique and the attempts on the leakage row
-- `doc/layout.rst`: the drawn first integrator, its floorplan, matching and extracted figures
+- `doc/layout.rst`: the drawn cells, their floorplans, matching and extracted figures
 - `doc/corners.rst`: the block benches at the corner crossings
 - `doc/failures/`: one note for each design failure met, with its cause and fix
