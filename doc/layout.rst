@@ -664,9 +664,10 @@ capacitance (217 fF on the first drawing).
 The figures below come from ``signoff sim signoff/ishotdeltasigma.toml
 ota1_ac --corner tt`` and ``signoff sim signoff/ishotdeltasigma.toml
 int1_loop --corner tt`` with ``bias`` extracted from each drawing, on the
-present ``ota1`` and ``sc1``, also extracted. The other cells of the benches
-come from their schematics, except ``reference``, which is extracted in the
-second column. The two drawings give the same figures to 0.01.
+present ``ota1`` and ``sc1``, also extracted. ``sc2`` is extracted from its
+first drawing in both columns and ``reference`` in the second, and the other
+cells of the benches come from their schematics. The two drawings of
+``bias`` give the same figures to 0.01.
 
 .. list-table::
    :header-rows: 1
@@ -708,8 +709,11 @@ diffusions jog 1.8 um out to their own halves before they rise. The devices
 of a half stand 6, 10.5, 15 um and so on from the centre line, and every
 dummy stands directly beside its partner with its drain towards it. The
 metal4 spines run between the two arrays: cmc on the centre line, the clocks
-and resets 1 to 7 um from it, then vcm, vcmi, the rails, and the half's own
-nets out to 18 um. The cell is 155.9 x 221.0 um.
+and resets 1 to 7 um from it, then vcm and the half's own nets out to 18 um.
+vdd, vcmi and vss stand between the spines of plate, top, sum and out, and
+vss runs between the tracks of a capacitor's two plates in the channels of
+the array, so that no wiring adds to Cs2 or Ci2
+(doc/failures/sc2_plate_coupling.rst). The cell is 155.9 x 221.0 um.
 
 .. image:: layout/sc2.png
    :width: 400
@@ -811,46 +815,59 @@ rises 1 um from the centre (doc/failures/sc2_small_unit_tab.rst).
      - the six refresh switches of Cr
 
 From ``build/extracted/sc2.spice`` (``signoff extract signoff/int2.toml
-sc2``), each summing node carries 116 fF of wiring, 49.7 fF of it to its own
-output along the Ci2 array and 40.8 fF to vss. Each output carries 133 fF,
-each top plate 43 fF (12.4 fF of it to its Cs2 plate) and each Cd2 plate
-32 fF. Every figure of the positive half equals its negative partner's. The
-halves couple only inside the devices on the centre line, by 0.39 fF (outp,
-outn), 0.35 fF (sump, sumn) and 0.32 fF (the Cs2 plates).
+sc2``), each summing node carries 116 fF of wiring, 72 fF of it to vss and
+20.1 fF to its own output, most of that the fringe of the Ci2 units. Each
+output carries 130 fF, each top plate 36 fF (2.5 fF of it to its Cs2 plate
+and 0.9 fF to its Cd2 plate), each Cs2 plate 43 fF and each Cd2 plate 32 fF.
+Every figure of the positive half equals its negative partner's. The halves
+couple only inside the devices on the centre line, by 0.39 fF (outp, outn),
+0.31 fF (sump, sumn) and 0.32 fF (the Cs2 plates).
 
 The figures below come from ``signoff sim signoff/ishotdeltasigma.toml
-int2_loop --corner tt``, first with ``sc2`` from its schematic (with its
-estimated wire loads) and then extracted. ``bias`` and ``dacdrive`` are
-extracted in both runs, the other cells come from their schematics.
+int2_loop --corner tt``, with ``sc2`` from its schematic (with its estimated
+wire loads), from its first drawing, and as drawn now. ``bias`` and
+``dacdrive`` are extracted in the first two runs, and ``bias``, ``dacdrive``
+and ``reference`` in the last, which leaves these figures as they were. The
+other cells come from their schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, ``int2_loop`` at tt
      - ``sc2`` schematic
+     - First drawing
      - ``sc2`` extracted
    * - int2_pm, deg
      - 83.73
      - 85.62
+     - 86.11
    * - int2_cm_pm, deg
      - 83.67
      - 85.24
+     - 85.69
    * - differential unity gain, phase 1 and phase 2, MHz
      - 5.32, 2.90
      - 3.71, 2.21
+     - 3.29, 2.00
    * - c2
      - 0.1499
      - 0.1550
+     - 0.1499
    * - d2
      - 0.0449
      - 0.0436
+     - 0.0449
 
-The extracted capacitance slows the loop by a quarter to a third and raises
-both margins. c2 rises by 3.4 % and d2 falls by 2.8 %. Magic adds 12.4 fF beside
-Cs2's 150 fF, 50 fF beside Ci2's 1 pF, and under 1 fF beside Cd2's 45 fF, so
-d2 / (2 a1 c2) now stands about 6 % below 1. The model takes both
-coefficients from this bench at its own corner, so its SNDR already sees
-them, but the modulator and model benches have not been run on this layout.
+The extracted capacitance, 72 fF of it on each summing node to vss, slows
+the loop by about a third and raises both margins. c2 and d2 are those of
+the schematic to 0.1 %. On the first drawing, whose spines of top plate and
+Cs2 plate ran side by side, c2 was 3.4 % high and d2 2.8 % low.
+
+``sc2`` is also the load of the first integrator. ``signoff sim
+signoff/ishotdeltasigma.toml int1_loop --corner tt`` gives int1_pm 86.04 deg
+with ``sc2`` from its schematic and 86.10 deg with it extracted, int1_cm_pm
+88.00 deg in both, and summing nodes from 0.202 to 0.726 V and from 0.202 to
+0.725 V. ``bias`` and ``reference`` are extracted in both runs.
 
 reference
 ---------
@@ -894,8 +911,9 @@ segment carries metal1 narrower than a via1, so its tap gets a pad at the
 corner (doc/failures/reference_ring_tap.rst).
 
 With ``reference`` extracted, ``signoff sim signoff/ishotdeltasigma.toml
-int2_loop --corner tt`` gives the same figures as with its schematic, to
-four digits (c2 0.1550, d2 0.04364, int2_pm 85.62 deg). ``signoff sim
+int2_loop --corner tt`` gave the same figures as with its schematic, to
+four digits, on the first drawing of ``sc2`` (c2 0.1550, d2 0.04364,
+int2_pm 85.62 deg). ``signoff sim
 signoff/ishotdeltasigma.toml int1_leak --corner tt`` gives leak_ratio 5.451
 against 5.467 and the same bare charge (-0.00768 fC). Its five mismatch
 samples are drawn afresh once the divider's netlist changes, and lie between

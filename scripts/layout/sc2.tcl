@@ -31,16 +31,17 @@ set plates {
 set unit_pitch 8.5
 set array_inner 23.5
 
-# tracks above each array row, bottom row first
+# tracks above each array row, bottom row first, with vss between the nets
+# of a capacitor's two plates
 set array_tracks {
     {vss}
-    {vss vdd {outp outn} {sump sumn}}
-    {vss cmc {outp outn} {sump sumn}}
-    {vss {outp outn} {sump sumn}}
-    {vss {top_p top_n} {sample_plate_p sample_plate_n} {dac_plate_p dac_plate_n}}
-    {vss {outp outn} {sump sumn}}
-    {vss cmc {outp outn} {sump sumn}}
-    {vss vdd {outp outn} {sump sumn} {refresh_out_p refresh_out_n} {refresh_cmc_p refresh_cmc_n}}
+    {vdd {outp outn} vss {sump sumn}}
+    {cmc {outp outn} vss {sump sumn}}
+    {{outp outn} vss {sump sumn}}
+    {{top_p top_n} vss {sample_plate_p sample_plate_n} {dac_plate_p dac_plate_n}}
+    {{outp outn} vss {sump sumn}}
+    {cmc {outp outn} vss {sump sumn}}
+    {vdd {outp outn} vss {sump sumn} {refresh_out_p refresh_out_n} {refresh_cmc_p refresh_cmc_n}}
     {vss}
 }
 
@@ -82,7 +83,7 @@ set switch_rows {
     {
         name s3
         gate {vss vdd phi1 phi2 phi2b rst}
-        column {vss vdd vcmi {top_p top_n} {sump sumn}}
+        column {vcmi {top_p top_n} vss {sump sumn} vdd}
         centre {nmos 0.5 0.13 sump rst sumn}
         half {
             {6 pmos 0.43 0.25 vdd vdd sum}
@@ -140,12 +141,13 @@ set switch_rows {
     }
 }
 
-# metal4 spines by distance from the centre line, mirrored; cmc has one on
-# the centre line itself
+# Metal4 spines by distance from the centre line, mirrored, and cmc on the
+# centre line itself. A quiet net stands between any two of plate, top, sum
+# and out, whose coupling would add to Cs2 or Ci2.
 set spine_distances {
     phi1 1 phi1d 2 phi1db 3 phi2 4 phi2b 5 rst 6 rstb 7
-    vcm 8 vcmi 9 vdd 10 vss 11 refresh_cmc 12 refresh_out 13
-    dac_plate 14 plate 15 top 16 sum 17 out 18
+    vcm 8 refresh_cmc 9 refresh_out 10 dac_plate 11 plate 12
+    vdd 13 top 14 vcmi 15 sum 16 vss 17 out 18
 }
 set spines {cmc 0.0}
 foreach side {-1 1} map [list $left_map $right_map] {
