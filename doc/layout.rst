@@ -981,7 +981,7 @@ configuration:
    * - ``sc2``
      - 155.9 x 221.0
      - 34,458
-     - 977
+     - 999
      - clean
      - 137 devices, 26 ports
    * - ``reference``
