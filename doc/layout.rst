@@ -1,17 +1,18 @@
-Layout
-======
+Layout of the core cells
+========================
 
-The first integrator (``ota1``, ``sc1`` and ``sc1_bare``), the bias
-generator (``bias``), the second integrator's OTA (``ota2``), the comparator,
-the clock generator (``clockgen``) and the DAC drive (``dacdrive``) are drawn
-by Tcl scripts for Magic in ``scripts/layout/``. Every device is an instance of the
-kit's generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``), placed
-from tables at the top of the cell's script and wired with plain
-rectangles. ``make layout`` runs Magic in batch and writes
-``build/layout/CELL.gds`` (about 5 CPU seconds for all of them).
-``signoff/int1.toml`` checks the first integrator and ``bias``, and
-``signoff/int2.toml`` the rest, with the kit's KLayout deck, Magic and
-netgen, and extracts them. ``sc2`` and ``reference`` are not drawn yet.
+Every cell of the core is drawn by a Tcl script for Magic in
+``scripts/layout/``: the first integrator (``ota1``, ``sc1`` and
+``sc1_bare``), the bias generator (``bias``), the second integrator
+(``ota2`` and ``sc2``), the comparator, the clock generator (``clockgen``),
+the DAC drive (``dacdrive``) and the reference divider (``reference``).
+Every device is an instance of the kit's generators (``sg13_lv_nmos``,
+``sg13_lv_pmos``, ``rhigh`` and ``cap_cmim``), placed from tables at the top
+of the cell's script and wired with plain rectangles. ``make layout`` runs
+Magic in batch and writes ``build/layout/CELL.gds`` (a few CPU seconds for
+all of them). ``signoff/int1.toml`` checks the first integrator and
+``bias``, and ``signoff/int2.toml`` the rest, with the kit's KLayout deck,
+Magic and netgen, and extracts them.
 
 .. list-table::
    :header-rows: 1
@@ -19,61 +20,56 @@ netgen, and extracts them. ``sc2`` and ``reference`` are not drawn yet.
    * - File
      - Contents
    * - ``scripts/layout/common.tcl``
-     - device and capacitor generation and placement, the row placer and
-       channel router of ``bias``, stubs
+     - device and capacitor generation and placement, rectangles and vias
    * - ``scripts/layout/tracks.tcl``
      - rows at explicit places, mirrored half tables, the tracks and
        spines that each cell's script names, the check that each half's
        nets stay on its side, port labels
    * - ``scripts/layout/ota1.tcl``, ``ota2.tcl``
      - the OTAs' rows, tracks and spines
+   * - ``scripts/layout/sc2.tcl``
+     - the mirrored halves of ``sc2``, its capacitor arrays and switch rows
+   * - ``scripts/layout/reference.tcl``
+     - the divider row and the decoupling rows of ``reference``
    * - ``scripts/layout/comparator.tcl``, ``clockgen.tcl``,
-       ``dacdrive.tcl``
-     - the comparator, clock generator and DAC drive
+       ``dacdrive.tcl``, ``bias.tcl``
+     - the other cells, each with its own rows, tracks and spines
    * - ``scripts/layout/sc1.tcl``
      - the two mirrored halves of ``sc1`` and their leakage twins, with
        their tables of devices, tracks and spines
    * - ``scripts/layout/sc1_bare.tcl``
      - ``sc1.tcl`` without the leakage dummies and the leakage twin
-   * - ``scripts/layout/bias.tcl``
-     - the rows of ``bias``
+   * - ``scripts/layout/rhigh_layers.py``
+     - the nSD and EXTBlock layers that Magic leaves off rhigh
    * - ``scripts/layout/png.py``
      - the pictures in ``doc/layout/``
 
 Floorplan and wiring
 --------------------
 
-In ``bias``, the shared procedures ``place_rows`` and ``wire``
-place and wire every net. Devices sit in rows, bottoms aligned, with 1.5 um
-between neighbours. Each row
-has a channel of horizontal metal3 tracks below it for its gates and another
-above it for drains, sources, guard rings and capacitor plates, one track per
-net. Every terminal reaches its track through a straight metal2 stub, and
-metal4 spines to the right of the rows join the tracks of a net that appears
-in more than one channel. Ports are labelled on their spines in the order of
-the ``.subckt`` line (``vlift``, ``phi2d`` and ``phi2db`` in ``sc1_bare``
-only have a label on a short piece of metal4, because no device uses them).
-``sc1`` places and wires its own nets, as its section describes.
-
-The other cells are drawn with the procedures of ``tracks.tcl``, in the
-form that ``dacdrive.tcl`` set. A cell's script gives each row's devices at
+Every cell places and wires its own nets with the procedures of
+``tracks.tcl``, in the form that ``dacdrive.tcl`` set (``sc1`` adds its own
+procedures for its twin rows, as its section describes). No procedure wires
+a whole netlist by itself. A cell's script gives each row's devices at
 explicit places, measured from the centre line x = 0, and names the tracks of
 each row's gate channel (below it) and column channel (above it) from the
-bottom, 1 um apart. Two nets of the two halves can share one track end to
-end. The script also gives the x of every metal4 spine. A differential
-cell's half is one table of ``{distance type w l outer gate inner}`` units in
-generic nets, which ``mirror_units`` places on both sides with each half's
-own names, so the halves are mirror images. ``draw_tracks`` refuses two nets
-that meet on a track and spines that come too close, and ``check_halves``
-refuses any terminal, track or spine of a half's net on the other side. A
-port that no device uses (``vbn`` in both OTAs) gets a short track of its
-own.
+bottom, 1 um apart. Each terminal reaches its track through a straight
+metal2 stub. Two nets of the two halves can share one track end to end. The
+script also gives the x of every metal4 spine, which joins a net's tracks in
+different channels. A differential cell's half is one table of
+``{distance type w l outer gate inner}`` units in generic nets, which
+``mirror_units`` places on both sides with each half's own names, so the
+halves are mirror images. ``draw_tracks`` refuses two nets that meet on a
+track and spines that come too close, and ``check_halves`` refuses any
+terminal, track or spine of a half's net on the other side. Ports are
+labelled in the order of the ``.subckt`` line. A port that no device uses
+(``vbn`` in both OTAs, and ``vlift``, ``phi2d`` and ``phi2db`` in
+``sc1_bare``) gets a short piece of metal of its own.
 
 Every MOS device has its own guard ring. An NMOS ring is a ptap and goes to
 vss, and a PMOS sits in its own n-well whose ntap ring goes to vdd, so wells
-and substrate are tied inside every cell. A unit whose entry ends in
-``well NET`` has its ring and n-well on ``NET`` instead (only the level
-device of ``bias`` uses this). The gate contacts are at the
+and substrate are tied inside every cell. The level device of ``bias`` has
+its ring and n-well on vbnc instead. The gate contacts are at the
 bottom of each device, with the fingers joined by the generator's gate bar.
 
 The generators are called with two settings off their defaults, because the
@@ -1000,45 +996,279 @@ finger of the vbp family, and the vbn diode has the 8 um finger of the vbn
 family. The two 0.5 um vbpc devices are neighbours as well.
 
 The level device (``Xnclevel``) has its source and body on vbnc, so its
-entry ends in ``well vbnc`` and it gets an n-well of its own. It is placed
-2.5 um from the vdd well beside it, because NW.b1 needs 1.8 um between wells
-on different nets. ``bias.tcl`` also widens the capacitor slot to 31.2 um
-for the 30 um unit.
+entry ends in the well net vbnc and it gets an n-well of its own. It is
+placed 2.5 um from the vdd well beside it, because NW.b1 needs 1.8 um
+between wells on different nets.
 
-The cell is 62.9 x 88.7 um (5,576 um²). Magic extracts 24 MOS fingers and
-the cmim, which LVS matches to the schematic once parallel fingers are
-merged, and 217 fF of wiring capacitance. The schematic's wire-load
-capacitors were removed once the cell was drawn, because the extracted
-netlist now carries them.
+``bias.tcl`` gives every device its x and every net its track in each
+channel, in the form of ``dacdrive.tcl``. Each row has its gate channel
+below it and its drain, source and ring channel above it, and the metal4
+spines of ibias, psink, vbpc, vbp, vbnc, vbn, vdd and vss stand at the right
+of the rows, 55 to 62 um from the left edge. The first drawing of the cell
+was placed and wired by the channel router of ``common.tcl``, with the same
+rows. The cell is 62.2 x 85.5 um (5,320 um²), against 62.9 x 88.7 um then.
+Magic extracts 24 MOS fingers and the cmim, which LVS matches to the
+schematic once parallel fingers are merged, and 210 fF of wiring
+capacitance (217 fF on the first drawing).
 
-With ``bias`` extracted as well, ``signoff sim signoff/ishotdeltasigma.toml
+The figures below come from ``signoff sim signoff/ishotdeltasigma.toml
 ota1_ac --corner tt`` and ``signoff sim signoff/ishotdeltasigma.toml
-int1_loop --corner tt`` give the figures below (``bias``, ``ota1`` and
-``sc1`` extracted, the other cells from their schematics). The drawn bias
-cell moves none of them by more than 0.01.
+int1_loop --corner tt`` with ``bias`` extracted from each drawing, on the
+present ``ota1`` and ``sc1``, also extracted. ``sc2`` is extracted from its
+first drawing in both columns and ``reference`` in the second, and the other
+cells of the benches come from their schematics. The two drawings of
+``bias`` give the same figures to 0.01.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
-     - Schematic
-     - Extracted, ``bias`` from its schematic
-     - Extracted, ``bias`` drawn
+     - ``bias`` on the channel router
+     - ``bias`` on its own tracks
    * - ota1_gain, dB
      - 77.13
      - 77.13
-     - 77.13
    * - int1_pm, deg
-     - 86.60
-     - 86.57
-     - 86.57
+     - 86.11
+     - 86.11
    * - int1_cm_pm, deg
-     - 88.12
-     - 87.88
-     - 87.89
+     - 88.00
+     - 88.00
+   * - summing nodes, V
+     - 0.202 to 0.725
+     - 0.202 to 0.725
+
+When ``bias`` was first drawn, before the leakage twin and the mirrored
+``sc1``, the same benches gave ota1_gain 77.13 dB, int1_pm 86.57 deg and
+int1_cm_pm 87.89 deg, against 77.13 dB, 86.57 deg and 87.88 deg with
+``bias`` from its schematic and 77.13 dB, 86.60 deg and 88.12 deg on the
+schematics alone.
 
 The ``ota1_ac`` run takes 12 CPU seconds and ``int1_loop`` about 3 CPU
 minutes.
+
+sc2
+---
+
+``sc2`` is drawn like ``sc1``, with the positive half on the left of a
+vertical centre line and the negative half its mirror image. Each half has
+its capacitor array at the bottom and its switches in seven rows above it.
+Every row has one device on the centre line (a plate short switch, an
+equaliser of the summing nodes or outputs, or the cmc reset), whose
+diffusions jog 1.8 um out to their own halves before they rise. The devices
+of a half stand 6, 10.5, 15 um and so on from the centre line, and every
+dummy stands directly beside its partner with its drain towards it. The
+metal4 spines run between the two arrays: cmc on the centre line, the clocks
+and resets 1 to 7 um from it, then vcm and the half's own nets out to 18 um.
+vdd, vcmi and vss stand between the spines of plate, top, sum and out, and
+vss runs between the tracks of a capacitor's two plates in the channels of
+the array, so that no wiring adds to Cs2 or Ci2
+(doc/failures/sc2_plate_coupling.rst). The cell is 155.9 x 221.0 um.
+
+.. image:: layout/sc2.png
+   :width: 400
+
+Each half holds its capacitors as 5 x 7 cmim units of 5.72 um (50 fF) on an
+8.5 um pitch, inside a ring of dummy units. The map of the positive half, top
+row first, has the centre line on its right:
+
+.. code-block:: text
+
+   . . . . . . .
+   . U I I I R .
+   . D I I I C .
+   . I I I I . .
+   . . S S S d .
+   . . I I I I .
+   . D I I I C .
+   . U I I I . .
+   . . . . . . .
+
+.. list-table::
+   :header-rows: 1
+
+   * - Letter
+     - Capacitor
+     - Plates (top, bottom)
+     - Units per half
+   * - I
+     - Ci2
+     - sum, out
+     - 20
+   * - S
+     - Cs2
+     - top, sample_plate
+     - 3
+   * - d
+     - Cd2 (5.42 um)
+     - top, dac_plate
+     - 1
+   * - U
+     - output load to vdd
+     - out, vdd
+     - 2
+   * - D
+     - output load to vss
+     - out, vss
+     - 2
+   * - C
+     - Cc
+     - cmc, out
+     - 2
+   * - R
+     - Cr
+     - refresh_cmc, refresh_out
+     - 1
+   * - .
+     - dummy
+     - vss, vss
+     - 32 (28 in the ring)
+
+The three Cs2 units are the middle of the fifth row, and the twenty Ci2 units
+are placed point-symmetrically about the middle one, so Cs2 and Ci2 share
+their centroid and a linear gradient leaves c2 where it is. Cd2 is a single
+unit and cannot share it. It sits at the inner end of the Cs2 row, two
+pitches from the centroid, on the same top-plate track. The load and Cc
+pairs are symmetric about the middle row. ``place_unit`` would put the
+TopMetal1 tab 3 um from the centre, beyond the edge of a unit this small, so
+``sc2.tcl`` places its units with its own ``place_small_unit``, whose tab
+rises 1 um from the centre (doc/failures/sc2_small_unit_tab.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - On the centre line
+     - Each half, from the centre line outwards
+   * - s1
+     - ``xshort_n``
+     - its plate dummy, then the Cs2 input switches, each with its dummy
+   * - s2
+     - ``xshort_p``
+     - its plate dummy, then the vcm and DAC switches of the Cd2 plate, each
+       with its dummy
+   * - s3
+     - ``xreset_sum_n``
+     - its dummy, the top-plate vcmi switch and its dummy, then the two
+       summing switches, each between its top-plate and summing-node dummies
+   * - s4
+     - ``xreset_sum_p``
+     - its dummy, then the summing-node vcmi reset and its dummy
+   * - s5
+     - ``xreset_out_n``
+     - the output vcm resets
+   * - s6
+     - ``xreset_out_p``
+     -
+   * - s7
+     - ``xreset_cmc``
+     - the six refresh switches of Cr
+
+From ``build/extracted/sc2.spice`` (``signoff extract signoff/int2.toml
+sc2``), each summing node carries 116 fF of wiring, 72 fF of it to vss and
+20.1 fF to its own output, most of that the fringe of the Ci2 units. Each
+output carries 130 fF, each top plate 36 fF (2.5 fF of it to its Cs2 plate
+and 0.9 fF to its Cd2 plate), each Cs2 plate 43 fF and each Cd2 plate 32 fF.
+Every figure of the positive half equals its negative partner's. The halves
+couple only inside the devices on the centre line, by 0.39 fF (outp, outn),
+0.31 fF (sump, sumn) and 0.32 fF (the Cs2 plates).
+
+The figures below come from ``signoff sim signoff/ishotdeltasigma.toml
+int2_loop --corner tt``, with ``sc2`` from its schematic (with its estimated
+wire loads), from its first drawing, and as drawn now. ``bias`` and
+``dacdrive`` are extracted in the first two runs, and ``bias``, ``dacdrive``
+and ``reference`` in the last, which leaves these figures as they were. The
+other cells come from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ``int2_loop`` at tt
+     - ``sc2`` schematic
+     - First drawing
+     - ``sc2`` extracted
+   * - int2_pm, deg
+     - 83.73
+     - 85.62
+     - 86.11
+   * - int2_cm_pm, deg
+     - 83.67
+     - 85.24
+     - 85.69
+   * - differential unity gain, phase 1 and phase 2, MHz
+     - 5.32, 2.90
+     - 3.71, 2.21
+     - 3.29, 2.00
+   * - c2
+     - 0.1499
+     - 0.1550
+     - 0.1499
+   * - d2
+     - 0.0449
+     - 0.0436
+     - 0.0449
+
+The extracted capacitance, 72 fF of it on each summing node to vss, slows
+the loop by about a third and raises both margins. c2 and d2 are those of
+the schematic to 0.1 %. On the first drawing, whose spines of top plate and
+Cs2 plate ran side by side, c2 was 3.4 % high and d2 2.8 % low.
+
+``sc2`` is also the load of the first integrator. ``signoff sim
+signoff/ishotdeltasigma.toml int1_loop --corner tt`` gives int1_pm 86.04 deg
+with ``sc2`` from its schematic and 86.10 deg with it extracted, int1_cm_pm
+88.00 deg in both, and summing nodes from 0.202 to 0.726 V and from 0.202 to
+0.725 V. ``bias`` and ``reference`` are extracted in both runs.
+
+reference
+---------
+
+The divider's ten rhigh segments (0.5 x 31 um, 100 kOhm each) stand in one
+row at a 3 um pitch, closed at each end by a dummy segment with both heads
+on vss, and each segment has its own guard ring on vss. Along the row the
+segments read
+
+.. code-block:: text
+
+   dummy rtop1 rbot2 rtop2 rbot1 rmid rbot4 rtop5 rtop4 rtop3 rbot3 dummy
+
+Counted in pitches from the middle of the row (-4.5 to 4.5), the positions
+of the segments below vcmi (rbot1 to rbot4) add up to zero, and those below
+vcm and below vlift to half a pitch. Ten positions symmetric about the
+middle leave no odd group a sum of zero, so half a pitch is the best that
+vcm (five segments) and vlift (one) can get. A gradient of 1 % per pitch in
+the sheet resistance then leaves vcmi where it is and moves vcm by 0.6 mV at
+1.2 V, where the segments in chain order would move it by 15 mV. The heads
+rise and drop on metal2 into a channel of tracks above and one below the
+row, where the taps are joined.
+
+Above the divider, the 25 decoupling units (30 um, 1.35 pF) stand in five
+rows of five, from the bottom: vcm to vss, vcm to vdd, vcmi to vdd, one
+vcmi to vdd beside four vcmi to vss, and vcmi to vss. Each row has a channel
+above it, and four spines at the right join the channels to the divider's.
+The cell is 176.5 x 231.6 um.
+
+.. image:: layout/reference.png
+   :width: 400
+
+Magic writes rhigh without nSD (7/0) and EXTBlock (111/0), so neither the
+kit's deck nor Magic reading the GDS back would see a resistor there. The
+Makefile's rule for ``build/layout/reference.gds`` therefore runs
+``scripts/layout/rhigh_layers.py`` after Magic. It adds both layers over
+each resistor's poly, heads included, grown by 0.18 um, which is how Magic's
+own GDS output rules derive them, and it fails if the GDS holds no rhigh
+body. The segments are generated with 'bar 0' (CntB.h1). The ring of each
+segment carries metal1 narrower than a via1, so its tap gets a pad at the
+corner (doc/failures/reference_ring_tap.rst).
+
+With ``reference`` extracted, ``signoff sim signoff/ishotdeltasigma.toml
+int2_loop --corner tt`` gave the same figures as with its schematic, to
+four digits, on the first drawing of ``sc2`` (c2 0.1550, d2 0.04364,
+int2_pm 85.62 deg). ``signoff sim
+signoff/ishotdeltasigma.toml int1_leak --corner tt`` gives leak_ratio 5.451
+against 5.467 and the same bare charge (-0.00768 fC). Its five mismatch
+samples are drawn afresh once the divider's netlist changes, and lie between
+0.00079 and 0.040 against 0.00022 and 0.026 before, far below the row in
+both cases.
 
 Results
 -------
@@ -1075,9 +1305,9 @@ layout):
      - clean
      - 99 devices, 29 ports
    * - ``bias``
-     - 62.9 x 88.7
-     - 5,576
-     - 217
+     - 62.2 x 85.5
+     - 5,320
+     - 210
      - clean
      - 13 devices, 7 ports
    * - ``ota2``
@@ -1098,6 +1328,38 @@ layout):
      - 296
      - clean
      - 68 devices, 13 ports
+
+From ``signoff run signoff/int2.toml --only drawn,drc,lvs,pex``, which
+checks ``bias`` again among the cells of the second integrator's
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Wiring capacitance (fF)
+     - DRC
+     - LVS
+   * - ``dacdrive``
+     - 39.5 x 29.2
+     - 1,151
+     - 76
+     - clean
+     - 20 devices, 9 ports
+   * - ``sc2``
+     - 155.9 x 221.0
+     - 34,458
+     - 999
+     - clean
+     - 137 devices, 26 ports
+   * - ``reference``
+     - 176.5 x 231.6
+     - 40,854
+     - 509
+     - clean
+     - 35 devices and 2 dummy segments, 5 ports
 
 The wiring capacitance is signoff's ``wiring_fF`` figure, the sum over all
 nets, which includes the bottom plates of the capacitor array. The same run

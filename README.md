@@ -56,10 +56,8 @@ the testbenches include.
 | ibias | in | 2 µA into a diode-connected NMOS |
 | bit | out | 1 for a positive decision, stable at the falling edge of clk |
 
-`bias`, `ota1`, `sc1`, `sc1_bare`, `ota2`, `comparator`, `clockgen` and
-`dacdrive` are drawn in Magic by the scripts in `scripts/layout/`, and every
-row that uses them runs on their extracted netlists. `sc2` and `reference`
-are not drawn yet.
+Every cell of the core is drawn in Magic by its script in
+`scripts/layout/`, and every row runs on the extracted netlists.
 
 The real-number loop model is `model/modulator_model.sv`, with its testbench
 `model/model_tb.sv`. Its terms come from block simulations at each corner
@@ -140,7 +138,7 @@ copy (CI run of 069ef3b):
 |---|---|---|
 | `bias_vbpc_diode_inverted` | the vbpc diode of `bias` drawn and netlisted with W and L exchanged | `ota1_gain`, 55.8 dB at ss_hot |
 | `int1_dummy_drain_open` | the NMOS output dummies of ota1 with their drains left off outp and outn in the layout | `lvs:ota1` in `int1` |
-| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area | `sndr`, -1.0 to 66.3 dB |
+| `sc2_cd2_half_area` | Cd2 of the second integrator at half its area, in the schematic and the layout | `sndr`, -1.0 to 66.3 dB (before `sc2` was drawn) |
 | `decimator_comb_wrong_delay` | the second comb subtracts the first comb's delay register | `decimator_bench`, 509 of 509 words |
 
 ## Cost
