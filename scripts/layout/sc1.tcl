@@ -43,6 +43,7 @@ set plates {
 }
 set unit_pitch 21.0
 set array_inner 32.0
+set cap_slot 19.4
 
 # metal3 tracks of the channel above each array row, bottom row first
 set array_tracks {
