@@ -115,10 +115,11 @@ proc place_device {type w l nf x y {options {}}} {
 }
 
 # A cmim unit centred on (x, y). Its top plate leaves through a TopMetal1 tab
-# onto a metal5 island above the bottom plate, 3 um from the centre on the
-# side that side (1 or -1) points to, and the bottom plate is taken 3 um to
-# the other side. Both drop to metal3 pads through stacked vias.
-proc place_unit {w x y side} {
+# onto a metal5 island above the bottom plate, top_offset from the centre on
+# the side that side (1 or -1) points to, and the bottom plate is taken
+# bottom_offset to the other side. Both drop to metal3 pads through stacked
+# vias.
+proc place_unit {w x y side {top_offset 3.0} {bottom_offset 3.0}} {
     set info [capacitor $w]
     set x [snap $x]
     set y [snap $y]
@@ -126,9 +127,9 @@ proc place_unit {w x y side} {
     getcell [dict get $info cell] child 0 0 parent ${x}um ${y}um
     set plate [dict get $info plate]
 
-    set bottom_x [expr {$x - 3.0 * $side}]
+    set bottom_x [expr {$x - $bottom_offset * $side}]
     set bottom_y [expr {$y + $plate - 0.4}]
-    set top_x [expr {$x + 3.0 * $side}]
+    set top_x [expr {$x + $top_offset * $side}]
     set island_y [expr {$y + $plate + 1.04}]
     rect metal6 [expr {$top_x - 0.82}] [expr {$y + [dict get $info top_metal] - 1.0}] \
         [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]

@@ -163,32 +163,12 @@ set centre_jog 1.8
 set ports {y1p y1n sump sumn outp outn cmc vbn vcm vcmi phi1 phi1b phi1d phi1db
     phi2 phi2b phi2d phi2db dacp_vdd_b dacp_vss dacn_vdd_b dacn_vss rst rstb vdd vss}
 
-# A small cmim unit centred on (x, y). place_unit puts the TopMetal1 tab 3 um
-# from the centre, which leaves a 1.1 um neck (TM1.a) on a unit this small,
-# so here the tab rises 1 um from the centre on the side that side points to
-# and the bottom plate is taken near its other edge.
+# The default 3 um tab of place_unit leaves a 1.1 um neck (TM1.a) on a unit
+# this small, so the tab rises 1 um from the centre and the bottom plate is
+# taken near the unit's other edge.
 proc place_small_unit {w x y side} {
-    set info [capacitor $w]
-    set x [snap $x]
-    set y [snap $y]
-    box 0 0 0 0
-    getcell [dict get $info cell] child 0 0 parent ${x}um ${y}um
-    set plate [dict get $info plate]
-
-    set bottom_x [expr {$x - ($plate - 0.5) * $side}]
-    set bottom_y [expr {$y + $plate - 0.4}]
-    set top_x [expr {$x + 1.0 * $side}]
-    set island_y [expr {$y + $plate + 1.04}]
-    rect metal6 [expr {$top_x - 0.82}] [expr {$y + [dict get $info top_metal] - 1.0}] \
-        [expr {$top_x + 0.82}] [expr {$island_y + 0.82}]
-    rect via5 [expr {$top_x - 0.63}] [expr {$island_y - 0.63}] [expr {$top_x + 0.63}] [expr {$island_y + 0.63}]
-    foreach {via_x via_y} [list $bottom_x $bottom_y $top_x $island_y] {
-        rect metal3 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
-        rect metal4 [expr {$via_x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
-        via via4 $via_x $via_y
-        via via3 $via_x $via_y
-    }
-    return [dict create bottom [list $bottom_x $bottom_y] top [list $top_x $island_y]]
+    set plate [dict get [capacitor $w] plate]
+    return [place_unit $w $x $y $side 1.0 [expr {$plate - 0.5}]]
 }
 
 start_cell sc2
