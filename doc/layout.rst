@@ -432,50 +432,60 @@ centre line, one in each pair of rows. The rows, from the bottom:
 
    * - Row
      - Devices of each set
-   * - ``caps``
-     - the five 10 fF units of the slow stages
    * - ``nor_n``, ``nor_p``
-     - cross-coupled NOR, first two non-overlap stages
+     - cross-coupled NOR, first two non-overlap stages, and the 10 fF units
+       of those stages at the outer end of ``nor_n``
    * - ``phase_n``, ``phase_p``
-     - last non-overlap stage, split inverter, phi and phib drivers
+     - last non-overlap stage, split inverter, phi and phib drivers, and the
+       last stage's 10 fF unit
    * - ``delay_n``, ``delay_p``
-     - bottom-plate delay, split inverter, phid and phidb drivers
+     - bottom-plate delay, split inverter, phid and phidb drivers, and the
+       two 10 fF units of the delay stages
 
 .. image:: layout/clockgen.png
    :width: 350
 
 Every net of a set stays in its half except phi1d and phi2d, which each NOR
 takes from the other set and which therefore cross in the gate channels of
-the NOR rows. The two sets' nets agree within 0.4 fF. The slow nodes carry
-12 to 24 fF of wiring (gap1a 12.5, gap1b 15.1, phase1_b 23.8, delay1 20.4,
-phase1d_b 17.6 fF) beside their 10 fF units, against the 1 fF that the
-schematic estimated, mostly in the metal4 spines that join the capacitor
-row to the stages. The cell is 62.4 x 112.0 um with 296 fF of wiring.
-``clockgen_check`` at tt:
+the NOR rows. The two sets' nets agree within 0.4 fF. Each 10 fF unit sits
+at the outer end of the NMOS row of the stage that it loads. The slow nodes
+still carry 12 to 18 fF of wiring (gap1a 11.7, gap1b 13.7, phase1_b 17.6,
+delay1 13.0, phase1d_b 12.3 fF, from ``signoff extract``), mostly the
+tracks that take each node from its driver's column channel to the next
+stage's gate channel, against the 1 fF that the schematic estimated. With
+the units in a row of their own below the stages, the spines to that row
+gave 12.5 to 23.8 fF. The cell is 74.4 x 106.5 um with 296 fF of wiring.
+``clockgen_check`` at tt (``signoff sim``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
      - Schematic
-     - Extracted
+     - Units in their own row
+     - Units beside their stages
    * - nonoverlap_ns
      - 8.47
      - 13.99
+     - 13.39
    * - phid_delay_ns
      - 5.85
      - 12.57
+     - 9.97
    * - edge_ns
      - 2.26
      - 3.54
+     - 3.17
    * - swing_v
      - 1.2
      - 1.2
+     - 1.2
 
+At ff_hot the non-overlap is 12.7 ns and at ss_cold 16.9 ns (``signoff sim``
+at each corner).
 Every stage is slower by about the ratio of its total load, so the
-non-overlap and the bottom-plate delay roughly double. The non-overlap only
-grows, and at 150 kHz 14 ns is 0.4 % of a phase. The other corners were not
-run on the drawn cell.
+non-overlap grows by half and the bottom-plate delay by 70 %. The non-overlap
+only grows, and at 150 kHz 17 ns is 0.5 % of a phase.
 
 sc1 and sc1_bare
 ----------------
@@ -1323,8 +1333,8 @@ layout):
      - clean
      - 54 devices, 9 ports
    * - ``clockgen``
-     - 62.4 x 112.0
-     - 6,989
+     - 74.4 x 106.5
+     - 7,920
      - 296
      - clean
      - 68 devices, 13 ports

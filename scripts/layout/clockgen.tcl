@@ -12,21 +12,14 @@ set right_map {cin clock fb phi1d nor_stack nor2_stack set set2 gapa gap2a gapb 
     phased_b phase2d_b phased phase2d phase_b phase2_b phase phase2 phib phi2b phidb phi2db
     phid phi2d phi phi2 delay delay2}
 
-# 10 fF units of the slow stages
-set caps_half {
-    {3 cap 2.6 gapa vss}
-    {8.5 cap 2.6 gapb vss}
-    {14 cap 2.6 phase_b vss}
-    {19.5 cap 2.6 delay vss}
-    {25 cap 2.6 phased_b vss}
-}
-
 # cross-coupled NOR and the first two non-overlap stages
 set nor_nmos {
     {4 nmos 0.3 0.13 set cin vss}
     {8 nmos 0.3 0.13 vss fb set}
     {13 nmos 0.15 2 gapa set vss}
     {19 nmos 0.15 2 gapb gapa vss}
+    {23.5 cap 2.6 gapa vss}
+    {28 cap 2.6 gapb vss}
 }
 set nor_pmos {
     {4 pmos 0.6 0.13 nor_stack cin vdd}
@@ -41,6 +34,7 @@ set phase_nmos {
     {10 nmos 0.3 0.13 phase phase_b vss}
     {14 nmos 0.6 0.13 phi phase_b vss}
     {18 nmos 0.6 0.13 phib phase vss}
+    {23.5 cap 2.6 phase_b vss}
 }
 set phase_pmos {
     {5 pmos 0.3 2 phase_b gapb vdd}
@@ -56,6 +50,8 @@ set delay_nmos {
     {16 nmos 0.3 0.13 phased phased_b vss}
     {20 nmos 0.6 0.13 phid phased_b vss}
     {24 nmos 0.6 0.13 phidb phased vss}
+    {28.5 cap 2.6 delay vss}
+    {33 cap 2.6 phased_b vss}
 }
 set delay_pmos {
     {5 pmos 0.3 2 delay phase_b vdd}
@@ -71,9 +67,6 @@ proc halves {units} {
 }
 
 set rows [list \
-    [dict create name caps \
-        column {vss {gap1a gap2a} {gap1b gap2b} {phase1_b phase2_b} {delay1 delay2} {phase1d_b phase2d_b}} \
-        units [halves $caps_half]] \
     [dict create name nor_n \
         gate {clk {clock_b clock} phi2d phi1d {set1 set2} {gap1a gap2a}} \
         column {vss clock_b {set1 set2} {gap1a gap2a} {gap1b gap2b}} \
@@ -115,8 +108,8 @@ set spines {
     phi1b -19.5 phi2b 19.5
     phi1d -21.5 phi2d 21.5
     phi1db -25.5 phi2db 25.5
-    vss -30.0 vss 30.0
-    vdd -31.0 vdd 31.0
+    vss -36.0 vss 36.0
+    vdd -37.0 vdd 37.0
 }
 
 set ports {clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rstb vdd vss}
