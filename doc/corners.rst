@@ -40,9 +40,10 @@ each block's shortest benches at four such crossings outside CI:
 
 The corners are in ``signoff/crossings/crossings.toml``, which ``make
 crossings`` runs bench by bench with ``signoff sim``. It has no rows, so
-nothing there is judged, and CI does not run it. The drawn first integrator
-is simulated from its extracted layout, as in the main configuration. The
-figures below come from those runs on the committed sources.
+nothing there is judged, and CI does not run it. Every cell of the core is
+simulated from its extracted layout, as in the main configuration. The
+figures below come from ``make crossings`` on the sources with every cell
+drawn (the clock generator with its delay units beside their stages).
 
 Results
 -------
@@ -70,58 +71,58 @@ Results
      - 8.60
    * - ``int1_loop``, phase margin, differential and common mode (deg)
      - at least 55
-     - 86.7, 87.8
-     - 86.4, 88.0
-     - 86.5, 87.9
-     - 86.8, 88.0
+     - 86.6, 88.0
+     - 86.2, 88.2
+     - 86.4, 88.2
+     - 86.7, 88.2
    * - ``int1_loop``, summing nodes at the 1.5 FS DAC step (V)
      - 0.1 from the rails (budget)
-     - 0.260 to 0.789
-     - 0.095 to 0.530, misses
-     - 0.189 to 0.583
-     - 0.076 to 0.636, misses
+     - 0.228 to 0.825
+     - 0.067 to 0.559, misses
+     - 0.160 to 0.611
+     - 0.043 to 0.671, misses
    * - ``int2_loop``, phase margin, differential and common mode (deg)
      - at least 55
-     - 84.1, 83.4
-     - 83.1, 84.3
-     - 83.2, 84.0
-     - 84.1, 84.2
+     - 84.9, 85.4
+     - 84.4, 86.9
+     - 84.5, 86.2
+     - 84.9, 86.7
    * - ``int2_loop``, c2 and d2
      - 0.15 and 0.045
      - 0.1499, 0.0449
      - 0.1495, 0.0448
-     - 0.1499, 0.0449
-     - 0.1495, 0.0448
+     - 0.1498, 0.0449
+     - 0.1496, 0.0448
    * - ``int1_leak``, leak_ratio
      - at least 10 (at ff_hot)
-     - 0.490
-     - 0.898
-     - 0.626
-     - 0.891
+     - 0.0071
+     - 1366
+     - 368
+     - 1485
    * - ``clockgen_check``, non-overlap (ns)
      - at least 5
-     - 7.41
-     - 9.97
-     - 13.96
-     - 8.80
+     - 11.75
+     - 15.66
+     - 22.89
+     - 13.33
    * - ``clockgen_check``, delay of the delayed phases (ns)
      -
-     - 5.01
-     - 7.12
-     - 9.64
-     - 6.47
+     - 8.47
+     - 12.06
+     - 17.03
+     - 10.44
    * - ``clockgen_check``, swing (V) and slowest edge (ns)
      - full supply
-     - 1.32, 1.85
-     - 1.08, 2.85
-     - 1.08, 3.58
-     - 1.32, 2.34
+     - 1.32, 2.59
+     - 1.08, 3.97
+     - 1.08, 5.17
+     - 1.32, 3.20
    * - ``comparator_check``, time to resolve (ns)
      - 200 (budget)
-     - 2.05
-     - 1.92
-     - 3.35
-     - 1.47
+     - 4.06
+     - 3.93
+     - 6.95
+     - 2.88
    * - ``comparator_check``, decisions and reset
      - all right
      - right
@@ -130,21 +131,26 @@ Results
      - right
 
 Every block works at every crossing, and every transistor row that the
-crossings bear on holds there. The leakage ratio misses its row at the
-crossings as it does at ff_hot, for the reasons in *Leakage on the hold
-nodes*.
+crossings bear on holds there. The leakage twin holds the ratio far above
+its row in the heat. At ss_cold_high the leakage currents are fA, no
+follower regulates, and the ratio has no meaning (the row is taken at
+ff_hot alone).
 
 One budget is missed. At the two fast, hot crossings the first integrator's
 summing nodes dip below the architecture's 0.1 V at the 1.5 FS DAC step, to
-0.095 V at 1.08 V and to 0.076 V with worst-case passives, against 0.140 V
-at ff_hot. An off NMOS switch on the node then has its source 76 mV above
-vss, so it is still off, but the margin that the budget keeps is gone. A
-larger load on the OTA1 outputs or a higher vcmi would restore it; neither is
-built yet, and the case is on the pending list.
+0.067 V at 1.08 V and to 0.043 V with worst-case passives. On the drawn
+first integrator before the rest of the core was drawn they reached 0.069
+and 0.045 V, so the drawn second integrator, reference and clock generator
+move them by 2 mV at most. An off NMOS switch on the node then has its
+source 43 mV above vss, so it is still off, but the margin that the budget
+keeps is gone. A larger load on the OTA1 outputs or a higher vcmi would
+restore it. Neither is built yet, and the case is on the pending list.
 
 The fast process at 1.08 V and the slow process in the heat with best-case
 passives give the lowest OTA gain (69.2 and 69.4 dB), because the hot
 devices have the lowest output resistance and the low supply leaves the least
 headroom to the cascodes. The slow process in the heat with best-case
-passives also gives the slowest clock edges and the longest decision, both
-far inside their budgets.
+passives also gives the slowest clock edges, the longest non-overlap and the
+longest decision, all far inside their budgets. The drawn clock generator's
+wiring on its slow stages makes every delay about 1.5 times the schematic's
+(see *Layout of the core cells*).
