@@ -12,8 +12,10 @@
 
 * The latch and delay nodes carry 10 fF or more, so a charge tolerance of
 * 3 fC keeps every decision (the bench counts latch flips) at about a quarter
-* of the time points of chgtol=1e-16 with trtol=1. These lines follow the corner's
-* header and override its options.
+* of the time points of chgtol=1e-16 with trtol=1. These lines follow the
+* corner's header and override its options. The default chgtol stopped the
+* run at ss_cold with "timestep too small", and a larger trtol made the
+* comparator decide wrongly.
 .option chgtol=3e-15 trtol=7
 
 .param u=0.25
@@ -35,6 +37,17 @@ Cbias ibias 0 2p
 Vclk clksrc 0 pulse(0 {vdd} {tstart} 5n 5n {tclk/2 - 5n} {tclk})
 Rclk clksrc clk 1k
 Cclk clk 0 1p
+
+* breakpoint at the end of each clk rise
+* ngspice places the next breakpoint of a pulse source from the time modulo
+* its period, and at some rising edges that rounds to the end of the last
+* period, so the end of the rise goes missing and the step after the edge
+* becomes a tenth of the step before it. A step that long spans the whole
+* clock edge and has flipped the comparator's SR latch. This source starts
+* its own period at the end of each clk rise and drives only its resistor.
+Vedge edgesrc 0 pulse(0 1 {tstart + 5n} 5n 5n {tclk/2 - 5n} {tclk})
+Redge edgesrc 0 1k
+
 Vrst rstsrc 0 pwl(0 0 5u {vdd} {trel} {vdd} {trel + 5n} 0)
 Rrst rstsrc rst 1k
 Crst rst 0 1p
@@ -52,6 +65,9 @@ xmodulator inp inn clk rst ibias bit vdd 0 modulator
 * decimator input and wire
 Cbit bit 0 20f
 
+* The step limit is the 50 ns of TSTEP. With 200 ns or 1 us every latch held,
+* but the settling tail of phase 2 was integrated less closely and y2 moved
+* by 2 to 3 mV in 128 cycles, which changed a near-tie decision.
 .control
 set num_threads=1
 set wr_singlescale
