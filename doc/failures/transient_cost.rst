@@ -315,6 +315,13 @@ source of *Latch flips at clock edges without a breakpoint*.
      - 581
      - 9.1
      - cycles 124 to 126 differ (0.625), 0
+   * - the bench now, each non-overlap chain of the clock generator one
+       L = 2 um stage into 8 x 8 um of cmim instead of three (not kept:
+       non-overlap 5.68 ns at ff_hot, but phase edges of 6.8 ns at ss_cold
+       in clockgen_check) (probe)
+     - 557
+     - 8.9
+     - equal (0.633, 22.3 uW), 0, with 1.4 % fewer iterations
 
 The flips and wrong decisions with chgtol=1e-14 or a trtol above 7 come from
 the comparator. With trtol=14 and chgtol=1e-14 the StrongARM took a wrong
