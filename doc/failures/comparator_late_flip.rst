@@ -47,5 +47,11 @@ Fix
   by NOR(phi1, rst), so it rises in the first phase 2 after the release of
   rst. Both latch nodes carry 10 fF, and the strobe is AND(phi1, enable).
 
+The decision lock went out when the enable latch came in, together with the
+clock generator's fast delay stages. Since then the strobe is AND(phi1,
+enable) for the whole of phase 1, and the SR latch holds the bit. The flips
+that a long step still gave at some clock edges had another cause, in
+*Latch flips at clock edges without a breakpoint*.
+
 The transients that still stopped with "timestep too small" are in
 *Transients stopping with "timestep too small"*.

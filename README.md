@@ -44,7 +44,7 @@ the testbenches include.
 | `ota1`, `ota2` | folded-cascode OTAs with PMOS input pairs and their leakage dummies |
 | `sc1`, `sc1_bare` | first-integrator capacitors, switches, reset and dynamic CMFB, and the leakage twin of each sampling plate; `sc1_bare` without dummies or twin |
 | `sc2` | second-integrator capacitors (Cs2, Cd2, Ci2), switches, reset, CMFB, dummies |
-| `comparator` | StrongARM with decision lock, SR latch, reset-gated enable |
+| `comparator` | StrongARM, SR latch that holds the bit, reset-gated enable |
 | `dacdrive` | DAC switch controls from the bit and phi2d |
 
 | Port | Direction | Function |
