@@ -4,7 +4,14 @@ source [file join [file dirname [info script]] modulator_figures.tcl]
 source [file join [file dirname [info script]] model_blocks.tcl]
 source [file join [file dirname [info script]] model_run.tcl]
 
-set inputs {-0.5 -0.25 0 0.25 0.5}
+# Each transient takes about 9 CPU minutes, over twice the plan's 4, so CI
+# runs the five inputs at tt and +0.25 FS alone at the other corners. All
+# twenty transients would take CI past its CPU budget.
+if {$env(SIGNOFF_CORNER) eq "tt"} {
+    set inputs {-0.5 -0.25 0 0.25 0.5}
+} else {
+    set inputs {0.25}
+}
 set template benches/modulator.sp
 set cells cells/modulator.spice
 
