@@ -70,30 +70,28 @@ OpenROAD flow set-up is in `flow/`.
 ## Results
 
 Rows of the specification at the four corners, from the clean-clone CI run
-of commit 069ef3b (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
-`bias`, `ota1`, `sc1` and `sc1_bare` are their extracted layouts and every
-other block is its schematic. `signoff sim signoff/ishotdeltasigma.toml BENCH
---corner CORNER` gives the same figures. The source column says whether a
-figure comes from the transistors or from the model. signoff's table says
-"met on the schematic" for every row whose bench still holds an undrawn
-block. That includes leak_ratio, whose bench takes vlift from the
-`reference` cell.
+of commit 216c9ab (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
+Every cell of the core is its extracted layout, and signoff's table says
+"met" for every row that is met, with no row met on the schematic alone.
+`signoff sim signoff/ishotdeltasigma.toml BENCH --corner CORNER` gives the
+same figures. The source column says whether a figure comes from the
+transistors or from the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| ones, +0.25 FS | 0.595 to 0.655 | 0.633 | 0.633 | 0.625 | 0.625 | transistors | `modulator` |
-| power (tt) | at most 75 µW | 22.3 | 18.4 | 20.0 | 28.0 | transistors | `modulator` |
+| ones, +0.25 FS | 0.595 to 0.655 | 0.633 | 0.625 | 0.625 | 0.625 | transistors | `modulator` |
+| power (tt) | at most 75 µW | 22.4 | 18.5 | 20.1 | 28.2 | transistors | `modulator` |
 | ota1_gain | at least 60 dB | 77.1 | 79.1 | 69.4 | 71.9 | transistors | `ota1_ac` |
-| int1_pm | at least 55° | 86.0 | 86.8 | 86.5 | 85.8 | transistors | `int1_loop` |
-| int1_cm_pm | at least 55° | 88.0 | 85.7 | 88.2 | 88.0 | transistors | `int1_loop` |
-| int2_pm | at least 55° | 83.7 | 84.0 | 84.2 | 83.2 | transistors | `int2_loop` |
-| int2_cm_pm | at least 55° | 83.7 | 81.1 | 83.9 | 84.3 | transistors | `int2_loop` |
-| leak_ratio (ff_hot) | at least 10 | | | | 1516 | transistors | `int1_leak` |
-| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.0030 to 0.200, out of reach | transistors | `int1_leak`, five samples |
+| int1_pm | at least 55° | 86.4 | 87.4 | 86.9 | 86.2 | transistors | `int1_loop` |
+| int1_cm_pm | at least 55° | 88.1 | 85.8 | 88.3 | 88.1 | transistors | `int1_loop` |
+| int2_pm | at least 55° | 84.7 | 84.9 | 85.0 | 84.5 | transistors | `int2_loop` |
+| int2_cm_pm | at least 55° | 85.7 | 82.6 | 86.0 | 87.0 | transistors | `int2_loop` |
+| leak_ratio (ff_hot) | at least 10 | | | | 1515 | transistors | `int1_leak` |
+| leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.081 to 7.36, out of reach | transistors | `int1_leak`, five samples |
 | twin_pm | at least 55° | 88.7 | no DC operating point, open | 81.0 | 62.2 | transistors | `twin_loop` |
-| sndr, -6 dBFS | at least 80 dB | 93.2 | 93.7 | 88.9 | 93.2 | model | `model` |
-| sndr_stretch | at least 88 dB (stretch) | 93.2 | 93.7 | 88.9 | 93.2 | model | `model` |
-| model_agreement | at most 0.03 | 0.0078 | 0.0078 | 0 | 0 | model and transistors | `modulator` |
+| sndr, -6 dBFS | at least 80 dB | 93.1 | 93.7 | 88.8 | 93.2 | model | `model` |
+| sndr_stretch | at least 88 dB (stretch) | 93.1 | 93.7 | 88.8 | 93.2 | model | `model` |
+| model_agreement | at most 0.03 | 0 | 0 | 0 | 0 | model and transistors | `modulator` |
 | decimator_bench | 0 failures | 0 of 509 words | | | | RTL and model | `decimator` |
 | decimator_reset | 0 unknown outputs | 0 | | | | RTL | `decimator` |
 | flow_violations | 0 | 0 | | | | routed decimator | `decimator_flow` |
@@ -170,10 +168,10 @@ give it, so the bench now runs the five inputs at tt only.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners, each corner with the model's block simulations | 7.4 to 7.9 min a transient run alone (schematic, with the leakage twin), 10.8 to 11.0 in CI; block simulations 4 to 5 min |
+| `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners, each corner with the model's block simulations | 9.2 to 9.4 min a transient run alone, 10.3 to 10.8 in CI (every cell extracted); block simulations 4 to 5 min |
 | `model` | 4 corners, and 4 more for the planted Cd2 fault | static deck 11 to 19 s, charge run 2.9 min alone and 4.1 to 4.5 in CI, model and spectrum about 10 s |
 | `int1_loop` | 4 corners | 4.7 min at tt alone (2.2 to 3.0 before the leakage twin) |
-| `int2_loop` | 4 corners | 2.6 to 3.5 min |
+| `int2_loop` | 4 corners, and 4 more in `int2` | 2.6 to 3.5 min |
 | `ota1_ac` | 4 corners, and 4 more for the planted bias fault, and 4 in `int1` | 8 to 14 s |
 | `int1_leak` | 4 corners, ff_hot with 5 mismatch samples | 28 s at ff_hot with its samples |
 | `twin_loop` | 4 corners | 5 to 10 s |
@@ -181,17 +179,12 @@ give it, so the bench now runs the five inputs at tt only.
 | `decimator_flow` | once | 6.6 min (4 min of wall time, two threads) |
 | `int1` DRC, LVS, extraction, planted layout fault | once | about 1 min |
 
-The whole CI run (`.ci/run` on a clean clone of commit 069ef3b, empty HOME,
-8 threads, timed with `/usr/bin/time -v`) took 29 min 53 s of wall time and
-184.5 CPU minutes (183.8 user, 0.8 system). In that run the eight modulator
-transients took 10.8 to 11.0 CPU minutes each, against 7.4 to 7.9 when fewer
-runs share the machine. Halved for two cores, that is about 92 minutes,
-within the 120 that CI allows but not far within it. The CPU comes from
-the transients (87 minutes), the model's charge runs (12 of them, about 52
-minutes) and the loop benches (about 30 minutes, of which int1_loop, slower
-with the leakage twin in its transient copy, takes about 19). An earlier
-clean-clone run of the same benches, before the twin's held references got
-a DC path in the static benches, took 207 CPU minutes.
+With every cell drawn and the breakpoint source of *Latch flips at clock
+edges without a breakpoint* in the deck, one transient takes 9.2 to 9.4 CPU
+minutes alone at the four corners (560 to 580 points a cycle) and 10.3 to
+10.8 in the clean-clone CI run of commit 216c9ab, where its whole CPU time
+is given in `signoff/pending` under cpu_budget. The counts and every trial
+on the way are in *Modulator transient far over its CPU budget*.
 
 Rows that are not met, and parts of the specification not built yet, are in
 `signoff/pending`, which `make test` prints.
