@@ -182,8 +182,9 @@ give it, so the bench now runs the five inputs at tt only.
 With every cell drawn and the breakpoint source of *Latch flips at clock
 edges without a breakpoint* in the deck, one transient takes 9.2 to 9.4 CPU
 minutes alone at the four corners (560 to 580 points a cycle) and 10.3 to
-10.8 in the clean-clone CI run of commit 216c9ab, where its whole CPU time
-is given in `signoff/pending` under cpu_budget. The counts and every trial
+10.8 in the clean-clone CI run of commit 216c9ab, where the whole
+CI took 195.2 CPU minutes (194.3 user, 0.9 system) and 33 min 42 s of wall
+time on 8 threads (`/usr/bin/time`, empty HOME), just within its 200. The counts and every trial
 on the way are in *Modulator transient far over its CPU budget*.
 
 Rows that are not met, and parts of the specification not built yet, are in
