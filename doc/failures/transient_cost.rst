@@ -348,6 +348,84 @@ them at every one of the 128 bits is partly chance and does not rank the
 settings by accuracy. The ones fraction stays within one bit of 0.633 in
 every run that took its decisions right.
 
+Trials with every cell drawn
+----------------------------
+
+With every cell extracted the bench deck was rerun as signoff wrote it in
+the clean-clone CI run of commit 216c9ab (its header and netlist), with only
+the options or the tran line changed, at +0.25 FS, one ngspice process with
+three others of ours beside it. The corner's header sets Gear integration,
+and the deck overrides chgtol and trtol. CI's bits of the model at the same
+corner are the reference here, because every drawn cell moves the near-tie
+bits of the loop equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and options
+     - Points per cycle
+     - CPU (min)
+     - Bits, flips
+   * - the bench (Gear, chgtol=3e-15, trtol=7, TMAX 50 ns), tt
+     - 615
+     - 10.9
+     - 0.633, cycles 15 to 18 differ from the model's, 0
+   * - method=trap, tt
+     - 357
+     - 6.8
+     - 0.633, 0 flips, but the bits lose the period of 16 from cycle 15 on
+       (runs of five or six ones), so the loop state carries errors of
+       several mV
+   * - method=trap, TMAX 200 ns, tt
+     - no result
+     - 1.9 to the stop
+     - "timestep too small" at 276.7 us
+   * - method=trap, chgtol=1e-14, tt
+     - 285
+     - 5.8
+     - 35 flips, 0.805
+   * - abstol=1e-10, tt
+     - 615
+     - 11.0
+     - as the bench
+   * - itl4=30, tt
+     - 615
+     - 11.0
+     - as the bench, the same points
+   * - reltol=2e-3, tt
+     - 416
+     - 7.1
+     - equal to the model's, 0.633, 0
+   * - reltol=2e-3, abstol=1e-10, tt
+     - 415
+     - 7.1
+     - equal to the model's, 0.633, 0
+   * - reltol=2e-3, ss_cold
+     - 422
+     - 8.2
+     - 0.625, 0 flips (the model's bits give 0.633 there, the CI run 0.625)
+   * - reltol=2e-3, ff_hot
+     - no result
+     - 1.8 to the stop
+     - "timestep too small" at 210.0 us
+   * - reltol=3e-3, tt
+     - 314
+     - 6.1
+     - 19 flips, 0.633, 25.5 uW
+   * - reltol=5e-3, tt
+     - 264
+     - 4.8
+     - 55 flips, 0.477
+
+reltol scales ngspice's truncation tolerance together with its Newton
+tolerance, so 2e-3 acts like a doubled trtol and saved a third of the
+points at tt, but it lost the ff_hot run, as chgtol=1e-14 and trtol=14 did
+before. Trapezoidal integration took 40 % fewer points and kept the ones
+fraction, but its bits show an error in the loop state that Gear does not
+have. abstol and itl4 change nothing, which fits a cost set by the
+truncation error of the switching nodes and not by Newton's current test.
+The bench keeps Gear with chgtol=3e-15, trtol=7 and the default reltol.
+
 Where it stands
 ---------------
 
