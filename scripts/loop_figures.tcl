@@ -88,6 +88,7 @@ proc loop_figures {directory extra vdd} {
     switch -- $extra {
         summing { lappend figures {*}[summing_figures $directory $vdd] }
         coefficients { lappend figures {*}[coefficient_figures $directory $vdd] }
+        none {}
         default { error "unknown transient figures: $extra" }
     }
     return $figures

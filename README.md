@@ -171,7 +171,7 @@ give it, so the bench now runs the five inputs at tt only.
 | `modulator` | 5 inputs at tt, +0.25 FS at the other 3 corners, each corner with the model's block simulations | 9.2 to 9.4 min a transient run alone, 10.3 to 10.8 in CI (every cell extracted); block simulations 4 to 5 min |
 | `model` | 4 corners, and 4 more for the planted Cd2 fault | static deck 11 to 19 s, charge run 2.9 min alone and 4.1 to 4.5 in CI, model and spectrum about 10 s |
 | `int1_loop` | 4 corners | 4.7 min at tt alone (2.2 to 3.0 before the leakage twin) |
-| `int2_loop` | 4 corners, and 4 more in `int2` | 2.6 to 3.5 min |
+| `int2_loop` | 4 corners, and in `int2` its loop margins alone (`scripts/loop_margins.tcl`, no transient copy) at 4 corners | 2.6 to 3.5 min; margins alone about 1 min |
 | `ota1_ac` | 4 corners, and 4 more for the planted bias fault, and 4 in `int1` | 8 to 14 s |
 | `int1_leak` | 4 corners, ff_hot with 5 mismatch samples | 28 s at ff_hot with its samples |
 | `twin_loop` | 4 corners | 5 to 10 s |
