@@ -26,9 +26,7 @@ proc margins_deck {template path} {
     if {!$cut} {
         error "$template: no transient copy to leave out"
     }
-    set handle [open $path w]
-    puts $handle [join $deck \n]
-    close $handle
+    model_blocks::write_lines $path $deck
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

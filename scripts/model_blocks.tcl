@@ -46,8 +46,12 @@ proc model_blocks::write_deck {template path {netlist ""}} {
     if {!$found} {
         error "$template: no line for the corner's header and netlist"
     }
+    write_lines $path $deck
+}
+
+proc model_blocks::write_lines {path lines} {
     set handle [open $path w]
-    puts $handle [join $deck \n]
+    puts $handle [join $lines \n]
     close $handle
 }
 
