@@ -33,6 +33,7 @@ unit: python-packages
 	tclsh tests/decimator_flow.test
 	tclsh tests/model.test
 	tclsh tests/twin_loop.test
+	tclsh tests/loop_margins.test
 	python3 -m unittest discover -s tests -p '*_test.py'
 
 # drawn cells, from the Magic scripts

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] model_blocks.tcl]
 source [file join [file dirname [info script]] loop_figures.tcl]
 
-# The bench's control block ends with the transient copy, from its comment
-# line "* ... charge per ..." up to .endc. Only the AC runs are kept.
+# The bench's control block ends with the transient copy, from the comment
+# that says the loop copy goes dark up to .endc. Only the AC runs are kept.
 proc margins_deck {template path} {
     set handle [open [file join $model_blocks::root $template] r]
     set lines [split [read $handle] \n]
@@ -13,7 +13,7 @@ proc margins_deck {template path} {
     set cutting 0
     set cut 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\* .* charge per } $line]} {
+        if {[regexp {^\* The loop copy goes dark for the transient} $line]} {
             set cutting 1
             set cut 1
         } elseif {$line eq ".endc"} {

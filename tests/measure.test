@@ -441,6 +441,16 @@ test loops-6 {an unknown transient figure set fails} -body {
     loop_figures $directory nothing 1.2
 } -returnCodes error -result {unknown transient figures: nothing}
 
+test loops-7 {the margins alone, with no transient figures} -body {
+    set directory [fresh_directory loops7]
+    foreach mode {diff cm} {
+        foreach phase {phase1 phase2} {
+            write_loop $directory $mode $phase 1000.0 1e3 1e6
+        }
+    }
+    dict keys [loop_figures $directory none 1.2]
+} -result {diff_phase1_margin_deg diff_phase1_unity_hz diff_phase2_margin_deg diff_phase2_unity_hz phase_margin_deg cm_phase1_margin_deg cm_phase1_unity_hz cm_phase2_margin_deg cm_phase2_unity_hz cm_phase_margin_deg}
+
 # Second integrator coefficients
 
 # y2 follows y2 += c2 y1 - d2 v vdd with a bench y1 and bit, sampled at the
