@@ -515,6 +515,14 @@ and twin_loop fails at that corner because an AC run needs a DC solution.
 The followers then sit at their rails and their copies at their floors, a
 few fA per plate.
 
+A search for a DC point at ss_cold is in *Leakage twin loop bench without a
+DC point at ss_cold* among the design failures. Solver options, a
+temperature continuation of the same models and nodesets taken from it do
+not give one. The twin nodes and the stacks' drains float on fA there, and
+the tunnelling current of each OTA's input gate on its twin node (73 fA to
+0.92 pA) is 12 to 150 times the copy's current, so no follower would track
+its copy even at a true DC point.
+
 In operation the twin matters in phase 1, when the DAC switches' current
 flows through the input gate and the source, and sets the error of the
 voltage sampled on Cs1. In a scratch transient of one plate at ff_hot (ideal
