@@ -515,6 +515,47 @@ and twin_loop fails at that corner because an AC run needs a DC solution.
 The followers then sit at their rails and their copies at their floors, a
 few fA per plate.
 
+The offsets at tt are systematic. In the operating point of twin_loop at
+tt (extracted, sources of c6ca65c) each OTA's output, the stacks' gate, sits
+far from its mirror's diode, because a stack that carries a few pA needs
+only a small gate drive, while the load carries 15 nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - Mirror diode (V)
+     - Stack gate (V)
+     - Difference (V)
+     - Twin node against its reference (mV)
+   * - down p
+     - 0.862
+     - 1.060
+     - +0.198
+     - +10.4
+   * - up p
+     - 0.300
+     - 0.190
+     - -0.110
+     - -4.4
+   * - down n
+     - 0.867
+     - 1.080
+     - +0.213
+     - +6.9
+   * - up n
+     - 0.328
+     - 0.209
+     - -0.119
+     - -5.3
+
+The offset follows the drain voltage difference across the short mirror
+loads (0.15/0.18 um PMOS, 0.15/0.13 um NMOS), about 50 mV of offset per
+volt. A lower diode voltage (a wider load or a smaller tail current) or a
+longer load would reduce it, and each moves the OTA's own pole towards the
+crossover, where the margin at ff_hot is 62.2 deg against 55. No resized
+follower has been simulated yet.
+
 A search for a DC point at ss_cold is in *Leakage twin loop bench without a
 DC point at ss_cold* among the design failures. Solver options, a
 temperature continuation of the same models and nodesets taken from it do
