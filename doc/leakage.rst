@@ -550,7 +550,7 @@ only a small gate drive, while the load carries 15 nA:
      - -5.3
 
 The offset follows the drain voltage difference across the short mirror
-loads (0.15/0.18 um PMOS, 0.15/0.13 um NMOS), about 50 mV of offset per
+loads (0.15/0.18 um PMOS, 0.15/0.13 um NMOS), 32 to 52 mV of offset per
 volt. A lower diode voltage (a wider load or a smaller tail current) or a
 longer load would reduce it, and each moves the OTA's own pole towards the
 crossover, where the margin at ff_hot is 62.2 deg against 55. No resized
