@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota1 sc1 sc1_bare bias dacdrive ota2 sc2 comparator clockgen reference
 
-.PHONY: all sim test python-packages unit layout signoff pending blocks crossings vt-sweep plots clean
+.PHONY: all sim test python-packages unit layout signoff pending blocks crossings vt-sweep plots hd3-mend clean
 
 all: sim
 
@@ -97,6 +97,17 @@ plots: python-packages layout
 		"Model output spectrum, -6 dBFS at 33.2 Hz, $(PLOT_CORNER)" doc/plots/spectrum_$(PLOT_CORNER).png
 	python3 scripts/datasheet_plots.py levels doc/plots/sndr_levels_$(PLOT_CORNER).csv \
 		"Model SNDR against input level, $(PLOT_CORNER)" doc/plots/sndr_levels_$(PLOT_CORNER).png
+
+# third harmonic of the model with y1's swing scaled down or OTA1's gain held
+# wider, each corner's mend run straight after its bench, which the next
+# bench run clears (not in CI)
+MEND_CORNERS := ss_hot ff_hot
+MEND_RUN := build/signoff/ishotdeltasigma.sim.model/spec/model
+hd3-mend: python-packages layout
+	@set -e; for corner in $(MEND_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner; \
+		tclsh scripts/hd3_mend.tcl $(MEND_RUN)/$$corner doc/plots/hd3_mend_$$corner.csv; \
+	done
 
 clean:
 	rm -rf build

@@ -382,6 +382,12 @@ proc model_blocks::write_parameters {path figures tables} {
     foreach name {t0 t1 d0 b3 state1 c2 d2 offset2 state2} {
         lappend lines [format "%s %.9e" $name [dict get $figures $name]]
     }
+
+    # No charge run in the chopped mode exists yet, so both chopper states
+    # take the plain run's offset term.
+    foreach name {offset_straight offset_swapped} {
+        lappend lines [format "%s %.9e" $name [dict get $figures t0]]
+    }
     foreach name {gain1 gain2} table $tables {
         foreach {y s} $table {
             lappend lines [format "%s %.4f %.9e" $name $y $s]

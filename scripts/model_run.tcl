@@ -4,8 +4,9 @@ namespace eval model_run {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
-# Compiles the model and its testbench into folder/model.vvp.
-proc model_run::compile {folder} {
+# Compiles the model and its testbench into folder/model.vvp. chop_first is
+# the chopper state of the first counted cycle, 1 straight or -1 swapped.
+proc model_run::compile {folder {chop_first 1}} {
     variable root
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
@@ -13,12 +14,16 @@ proc model_run::compile {folder} {
         }
     }
     set program [file join $folder model.vvp]
-    exec iverilog -g2012 -o $program [file join $root model model_tb.sv] \
-        [file join $root model modulator_model.sv] 2>@1
+    if {$chop_first ni {1 -1}} {
+        error "chopper state of the first cycle must be 1 or -1, not $chop_first"
+    }
+    exec iverilog -g2012 -Pmodel_tb.CHOP_FIRST=$chop_first -o $program \
+        [file join $root model model_tb.sv] [file join $root model modulator_model.sv] 2>@1
     return $program
 }
 
-# One model run. Its bits go to the given file, one a line.
+# One model run. Its bits go to the given file, one a line, and the run's
+# peak of abs(y1) is returned.
 proc model_run::simulate {program bits args} {
     file delete -force $bits
     if {[catch {exec vvp -n $program +bits=$bits {*}$args} output]} {
@@ -30,6 +35,10 @@ proc model_run::simulate {program bits args} {
     if {![file exists $bits]} {
         error "model run wrote no bits"
     }
+    if {![regexp -line {^y1_peak = (\S+)$} $output -> peak] || ![string is double -strict $peak]} {
+        error "model run printed no y1 peak: $output"
+    }
+    return $peak
 }
 
 # Fraction of ones in a bits file

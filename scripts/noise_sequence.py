@@ -50,6 +50,14 @@ def in_band(frequencies, densities):
     return np.trapezoid(density_at(frequencies, densities, grid), grid)
 
 
+def in_band_chopped(frequencies, densities):
+    """The sequence's share in the band once the chopper's alternate signs
+    have moved each frequency f below fs/2 to fs/2 - f."""
+    top = SAMPLE_RATE / 2
+    grid = np.linspace(top - SAMPLE_RATE / (2 * OSR), top - FLICKER_FROM, 2000)
+    return np.trapezoid(density_at(frequencies, densities, grid), grid)
+
+
 def sequence(count, seed, frequencies, densities, white_variance):
     """Gaussian samples whose one-sided density follows the OTA's below fs/2,
     nothing below 1 Hz, plus white noise of the given variance."""
@@ -61,6 +69,13 @@ def sequence(count, seed, frequencies, densities, white_variance):
     coloured = np.fft.irfft(np.fft.rfft(generator.standard_normal(count)) * shape, count)
     white = generator.standard_normal(count) * np.sqrt(white_variance)
     return coloured, white
+
+
+def write_sequence(path, ota1, ktc, vdd):
+    """Two columns in fractions of full scale, OTA1's noise and kT/C.
+
+    The model chops only the first, so the two must stay apart."""
+    np.savetxt(path, np.column_stack((ota1, ktc)) / vdd, fmt="%.6e")
 
 
 def main(arguments):
@@ -76,15 +91,20 @@ def main(arguments):
     frequencies, densities, gains = read_noise(path)
     ktc = 4 * BOLTZMANN * kelvin / CS1
     folded = folded_variance(frequencies, densities, gains)
-    coloured, white = sequence(count, seed, frequencies, densities, ktc + folded)
-    np.savetxt(output, (coloured + white) / vdd, fmt="%.6e")
+    coloured, folded_white = sequence(count, seed, frequencies, densities, folded)
+    ktc_white = np.random.default_rng(seed + 1).standard_normal(count) * np.sqrt(ktc)
+    write_sequence(output, coloured + folded_white, ktc_white, vdd)
 
-    ota_band = in_band(frequencies, densities) + folded / OSR
+    # kT/C and the folded white part are the same in both modes
+    plain = in_band(frequencies, densities)
+    chopped = in_band_chopped(frequencies, densities)
+    for suffix, band in (("", plain), ("_chop", chopped)):
+        ota_band = band + folded / OSR
+        print(f"noise_ota1{suffix}_uv = {1e6 * np.sqrt(ota_band):.4g}")
+        print(f"noise_ota1_flicker_band{suffix}_uv = {1e6 * np.sqrt(band):.4g}")
+        print(f"noise_total{suffix}_uv = {1e6 * np.sqrt(ktc / OSR + ota_band):.4g}")
     print(f"noise_ktc_uv = {1e6 * np.sqrt(ktc / OSR):.4g}")
-    print(f"noise_ota1_uv = {1e6 * np.sqrt(ota_band):.4g}")
-    print(f"noise_ota1_flicker_band_uv = {1e6 * np.sqrt(in_band(frequencies, densities)):.4g}")
     print(f"noise_ota1_folded_uv = {1e6 * np.sqrt(folded / OSR):.4g}")
-    print(f"noise_total_uv = {1e6 * np.sqrt(ktc / OSR + ota_band):.4g}")
     return 0
 
 

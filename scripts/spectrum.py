@@ -1,4 +1,4 @@
-"""SNDR of a bitstream in the signal band, and the output spectrum for plots."""
+"""SNDR and third harmonic of a bitstream in the signal band, and the output spectrum for plots."""
 
 import sys
 
@@ -61,15 +61,44 @@ def sndr(samples, tone_bin, osr=OSR):
     return 10 * np.log10(signal / noise), signal, noise
 
 
+def harmonic(samples, tone_bin, order=3, osr=OSR):
+    """A harmonic against the tone in dBc, and the noise floor under it.
+
+    The harmonic takes the same +-4 bins as the tone, so the noise in those
+    bins is read with it. The floor is that share of noise, from the mean of
+    the band's other bins, and a harmonic near its floor is not resolved."""
+    count = len(samples)
+    band_bins = count // (2 * osr)
+    centre = order * tone_bin
+    if order < 2 or centre + TONE_HALF_WIDTH > band_bins:
+        raise ValueError(f"harmonic {order} of bin {tone_bin} is not inside the band of {band_bins} bins")
+    sndr(samples, tone_bin, osr)
+
+    power, _ = power_spectrum(samples)
+    tone = slice(tone_bin - TONE_HALF_WIDTH, tone_bin + TONE_HALF_WIDTH + 1)
+    window = slice(centre - TONE_HALF_WIDTH, centre + TONE_HALF_WIDTH + 1)
+    rest = np.zeros(len(power), dtype=bool)
+    rest[DC_BINS:band_bins + 1] = True
+    rest[tone] = False
+    rest[window] = False
+    signal = np.sum(power[tone])
+    floor = np.mean(power[rest]) * (2 * TONE_HALF_WIDTH + 1)
+    return 10 * np.log10(np.sum(power[window]) / signal), 10 * np.log10(floor / signal)
+
+
 def main(arguments):
     if len(arguments) != 2:
         print("usage: spectrum.py BITS_FILE TONE_BIN", file=sys.stderr)
         return 2
     bits = read_bits(arguments[0])
-    value, signal, noise = sndr(bits, int(arguments[1]))
+    tone_bin = int(arguments[1])
+    value, signal, noise = sndr(bits, tone_bin)
+    hd3, floor = harmonic(bits, tone_bin)
     print(f"sndr_db = {value:.3f}")
     print(f"signal_dbfs = {10 * np.log10(signal / 0.5):.3f}")
     print(f"noise_dbfs = {10 * np.log10(noise / 0.5):.3f}")
+    print(f"hd3_dbc = {hd3:.2f}")
+    print(f"hd3_floor_dbc = {floor:.2f}")
     return 0
 
 
