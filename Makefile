@@ -101,7 +101,7 @@ plots: python-packages layout
 # third harmonic of the model with y1's swing scaled down or OTA1's gain held
 # wider, each corner's mend run straight after its bench, which the next
 # bench run clears (not in CI)
-MEND_CORNERS := ss_hot ff_hot
+MEND_CORNERS := ss_hot ff_hot tt
 MEND_RUN := build/signoff/ishotdeltasigma.sim.model/spec/model
 hd3-mend: python-packages layout
 	@set -e; for corner in $(MEND_CORNERS); do \

@@ -52,7 +52,8 @@ module decimator_tb;
     assign decimator_clk = ~model_clk;
 
     modulator_model model (
-        .clk(model_clk), .rst(rst), .u(u), .noise(0.0), .bit_out(bit_out)
+        .clk(model_clk), .rst(rst), .chop(1'b0), .u(u),
+        .ota1_noise(0.0), .ktc_noise(0.0), .bit_out(bit_out)
     );
 
     sinc3_decimator dut (

@@ -197,8 +197,10 @@ block from its schematic.
    * - 17
      - Chopped mode: the 92 dB target did not follow from the noise table.
      - moderate
-     - Belongs to the chopped mode, which is not built yet.
-     - None yet.
+     - Belongs to the chopped mode. Its circuit is not built yet, and the
+       model carries the mode with the plain run's offset term.
+     - model, chopped: sndr_db_chop 91.7 dB and noise_total_chop_uv 6.81 at
+       ss_hot (model bench of 150de68, every cell extracted).
    * - 18
      - CPU: 24 transients at 4.5 min and the other runs exceed the budget.
      - moderate

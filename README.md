@@ -218,6 +218,7 @@ everything that failed is on the pending list.
 | `make crossings` | each block's shortest benches at four corners outside the specification (no rows, not in CI) |
 | `make vt-sweep` | threshold and off current against channel length at tt and ff_hot |
 | `make plots` | the model bench at ss_hot, SNDR against input level, and the datasheet's curves in `doc/plots/` (not in CI) |
+| `make hd3-mend` | the model bench at ss_hot, ff_hot and tt, each followed by the third harmonic with y1's swing scaled down or OTA1's gain held wider, into `doc/plots/hd3_mend_*.csv` (not in CI) |
 
 `make test` is what CI runs (`.ci/run`).
 
