@@ -70,7 +70,7 @@ OpenROAD flow set-up is in `flow/`.
 ## Results
 
 Rows of the specification at the four corners, from the clean-clone CI run
-of commit 216c9ab (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
+of commit 5b87e2d (`signoff run`, `build/signoff/ishotdeltasigma/spec/values.csv`).
 Every cell of the core is its extracted layout, and signoff's table says
 "met" for every row that is met, with no row met on the schematic alone.
 `signoff sim signoff/ishotdeltasigma.toml BENCH --corner CORNER` gives the
@@ -89,8 +89,9 @@ transistors or from the model.
 | leak_ratio (ff_hot) | at least 10 | | | | 1515 | transistors | `int1_leak` |
 | leak_ratio_mismatch (ff_hot) | at least 10 | | | | 0.081 to 7.36, out of reach | transistors | `int1_leak`, five samples |
 | twin_pm | at least 55° | 88.7 | no DC operating point, open | 81.0 | 62.2 | transistors | `twin_loop` |
-| sndr, -6 dBFS | at least 80 dB | 93.1 | 93.7 | 88.8 | 93.2 | model | `model` |
-| sndr_stretch | at least 88 dB (stretch) | 93.1 | 93.7 | 88.8 | 93.2 | model | `model` |
+| sndr, -6 dBFS | at least 80 dB | 92.4 | 93.3 | 89.1 | 92.6 | model | `model` |
+| sndr_stretch | at least 88 dB (stretch) | 92.4 | 93.3 | 89.1 | 92.6 | model | `model` |
+| sndr_chop, chopped mode (project's own stretch row and goal, not locked) | at least 91 dB | 95.0 | 97.5 | 91.7 | 95.8 | model | `model` |
 | model_agreement | at most 0.03 | 0 | 0 | 0 | 0 | model and transistors | `modulator` |
 | decimator_bench | 0 failures | 0 of 509 words | | | | RTL and model | `decimator` |
 | decimator_reset | 0 unknown outputs | 0 | | | | RTL | `decimator` |
@@ -103,6 +104,14 @@ runs +0.25 FS alone, so it compares one input there. The leakage twin's
 followers, floors and offsets at every corner are in `doc/leakage.rst`. The
 decimator's setup slack is 3328 ns at the slow corner and 3331 ns at the
 fast one. Routed, the decimator has 1978 cells in 29,831 µm².
+
+The chopped mode is so far in the loop model alone. The model multiplies
+OTA1's noise sequence and offset term by the chop sign and takes both chopper
+states' offsets from the plain charge run, and the chopper switches are not
+yet in the modulator (see `signoff/pending`). In the same CI run the model's
+in-band noise estimates are 9.6, 8.5, 11.5 and 11.0 µV in the plain mode and
+5.9, 5.2, 6.8 and 6.8 µV chopped (tt, ss_cold, ss_hot, ff_hot), and its
+third harmonic at -6 dBFS is -99.1, -106.3, -93.5 and -102.2 dBc.
 
 Figures with no row. The five fractions, the latch flips, the model's
 fractions and the OTA1 output common mode at ss_cold, ss_hot and ff_hot come
@@ -184,8 +193,16 @@ edges without a breakpoint* in the deck, one transient takes 9.2 to 9.4 CPU
 minutes alone at the four corners (560 to 580 points a cycle) and 10.3 to
 10.8 in the clean-clone CI run of commit 216c9ab, where the whole
 CI took 195.2 CPU minutes (194.3 user, 0.9 system) and 33 min 42 s of wall
-time on 8 threads (`/usr/bin/time`, empty HOME), just within its 200. The counts and every trial
-on the way are in *Modulator transient far over its CPU budget*.
+time on 8 threads (`/usr/bin/time`, empty HOME), just within its 200. The
+clean-clone CI run of commit 5b87e2d, with the same transient deck and the
+same extracted cells, took 257.6 CPU minutes (256.4 user, 1.1 system) and
+41 min 32 s of wall time, over the budget. Its transients took 14.9 to 15.4
+CPU minutes each, half as much again as in the run of 216c9ab, and a bench
+deck that had taken 9.2 CPU minutes alone took 10.9 on the same day with
+three other runs beside it, so the machine itself ran slower. The int2
+configuration's loop margins alone saved about 8 CPU minutes in that run
+(4.1 minutes for its four corners against about 12 before). The counts and
+every trial on the way are in *Modulator transient far over its CPU budget*.
 
 Rows that are not met, and parts of the specification not built yet, are in
 `signoff/pending`, which `make test` prints.
