@@ -201,7 +201,7 @@ CPU minutes each, half as much again as in the run of 216c9ab, and a bench
 deck that had taken 9.2 CPU minutes alone took 10.9 on the same day with
 three other runs beside it, so the machine itself ran slower. The int2
 configuration's loop margins alone saved about 8 CPU minutes in that run
-(4.1 minutes for its four corners against about 12 before). The counts and
+(4.1 CPU minutes for its four corners in a design run of `signoff run signoff/int2.toml --only spec`, against about 12 before). The counts and
 every trial on the way are in *Modulator transient far over its CPU budget*.
 
 Rows that are not met, and parts of the specification not built yet, are in
