@@ -9,7 +9,8 @@ modulator with a sinc3 decimator by 512. It is built in IHP SG13G2 with
 146.5 Hz. Full scale is the supply, differential, because the feedback DAC
 switches between the rails. Hot hold nodes leak, so every pass device and
 every current-carrying device on a high-impedance node has an off-state dummy
-beside it. The input pair's dummy current is mirrored by four into its tail.
+beside it. Each OTA's input pair has a sense dummy: ota2 mirrors its current
+by four into the tail, and ota1 divides it by four.
 On the two sampling plates a leakage twin returns the DAC switches' current:
 an off copy of each switch sits on a node that a follower holds at the input
 voltage, and a mirror puts the copy's current back on the plate.
@@ -105,11 +106,10 @@ ones.
 Performance
 -----------
 
-Each figure names its source. "Extracted" means that ota1, sc1, sc1_bare and
-bias are simulated from their drawn layouts (capacitance extraction) and the
-other blocks from their schematics. "Model" is the real-number loop model,
-with its terms from block simulations made in the same run (see
-doc/model.rst). ``signoff sim signoff/ishotdeltasigma.toml BENCH --corner C``
+Each figure names its source. "Extracted" means that every cell of the core
+is simulated from its drawn layout (capacitance extraction). "Model" is the
+real-number loop model, with its terms from block simulations made in the
+same run (see doc/model.rst). ``signoff sim signoff/ishotdeltasigma.toml BENCH --corner C``
 with the bench in the last column gives each figure at its corner.
 
 .. list-table::
@@ -126,17 +126,17 @@ with the bench in the last column gives each figure at its corner.
    * - Ones over 128 cycles at +0.25 FS
      - 0.595 to 0.655
      - 0.633
-     - 0.633
+     - 0.625
      - 0.625
      - 0.625
      - extracted
      - ``modulator``
    * - Analog power (uW)
      - 75 at most, at tt
-     - 22.3
-     - 18.4
-     - 20.0
-     - 28.0
+     - 22.4
+     - 18.5
+     - 20.1
+     - 28.2
      - extracted
      - ``modulator``
    * - OTA1 DC gain (dB)
@@ -149,34 +149,34 @@ with the bench in the last column gives each figure at its corner.
      - ``ota1_ac``
    * - First integrator phase margin (deg)
      - 55 at least
-     - 86.0
-     - 86.8
-     - 86.5
-     - 85.8
+     - 86.4
+     - 87.4
+     - 86.9
+     - 86.2
      - extracted
      - ``int1_loop``
    * - First integrator CM phase margin (deg)
      - 55 at least
-     - 88.0
-     - 85.7
-     - 88.2
-     - 88.0
+     - 88.1
+     - 85.8
+     - 88.3
+     - 88.1
      - extracted
      - ``int1_loop``
    * - Second integrator phase margin (deg)
      - 55 at least
-     - 83.7
-     - 84.0
-     - 84.2
-     - 83.2
+     - 84.7
+     - 84.9
+     - 85.0
+     - 84.5
      - extracted
      - ``int2_loop``
    * - Second integrator CM phase margin (deg)
      - 55 at least
-     - 83.7
-     - 81.1
-     - 83.9
-     - 84.3
+     - 85.7
+     - 82.6
+     - 86.0
+     - 87.0
      - extracted
      - ``int2_loop``
    * - Leakage ratio, 0.5 FS held
@@ -184,7 +184,7 @@ with the bench in the last column gives each figure at its corner.
      - 
      - 
      - 
-     - 1516
+     - 1515
      - extracted
      - ``int1_leak``
    * - Leakage ratio, five mismatch samples
@@ -192,7 +192,7 @@ with the bench in the last column gives each figure at its corner.
      - 
      - 
      - 
-     - 0.0030 to 0.200, out of reach
+     - 0.081 to 7.36, out of reach
      - extracted
      - ``int1_leak``
    * - Leakage twin, lowest follower phase margin (deg)
@@ -205,45 +205,48 @@ with the bench in the last column gives each figure at its corner.
      - ``twin_loop``
    * - SNDR, -6 dBFS, 146.5 Hz (dB)
      - 80 at least (88 stretch)
-     - 93.2
-     - 93.7
-     - 88.9
-     - 93.2
+     - 92.4
+     - 93.3
+     - 89.1
+     - 92.6
      - model
      - ``model``
    * - In-band noise, estimate from .noise and kT/C (uV rms)
      - 
-     - 9.59
-     - 8.50
-     - 11.49
-     - 10.96
+     - 9.6
+     - 8.5
+     - 11.5
+     - 11.0
      - model
      - ``model``
    * - Ones, model against transistors (largest difference)
      - 0.03 at most
-     - 0.0078
-     - 0.0078
+     - 0
+     - 0
      - 0
      - 0
      - model and extracted
      - ``modulator``
 
-These figures are from the clean-clone CI run of commit 069ef3b. At ss_cold,
-ss_hot and ff_hot that run compares the model with the transistors at
-+0.25 FS alone. The leakage ratio holds 1516 at ff_hot against the row's 10.
-Over the five mismatch samples it falls below 1, because each DAC switch and
-its copy draw their own thresholds, and that row is out of reach
-(doc/leakage.rst). At -40 C the twin's currents are a few fA and its
-followers do not regulate, so its loop has no operating point to measure
-there. The summing nodes of the first integrator dip to 0.069 V at the fast,
+These figures are from the clean-clone CI run of commit 5b87e2d. At
+ss_cold, ss_hot and ff_hot that run compares the model with the transistors
+at +0.25 FS alone. The leakage ratio holds 1515 at ff_hot against the row's
+10. Over the five mismatch samples it runs from 0.081 to 7.36, below the
+row's 10, because each DAC switch and its copy draw their own thresholds,
+and that row is out of reach (doc/leakage.rst). At -40 C the twin's currents
+are a few fA and its followers do not regulate, so its loop has no operating
+point to measure there. The summing nodes of the first integrator dip to 0.069 V at the fast,
 hot, low-supply crossing, against the 0.1 V budget (int1_loop at that
 crossing on the mirrored sc1 before its twin was drawn; doc/corners.rst holds
 the figures of the first drawing, 0.095 V).
 
-The leakage twin works for inputs up to about 0.8 FS. Beyond that the low
-plate is below vlift, its up follower rails, and the copy loads the plate
-from vlift (about 1.5 % of reading at 0.9 FS, by hand estimate). The twin's
-four followers draw 0.14 uA at tt (twin_loop, extracted).
+The leakage twin's figures are taken at 0.5 FS held (``int1_leak``). As the
+input rises, the low plate comes near vlift (0.1 VDD), and the NMOS stacks of
+its up follower to vlift lose headroom before the plate reaches vlift. At
+0.8 FS held, at ff_hot, the twin's plates leak more than those of sc1_bare
+without a twin: a failing case, the ``int1_leak`` hold with its input moved,
+which no bench of the project runs. The twin's four followers draw 0.14 uA at
+tt (twin_loop, extracted).
 
 Curves
 ------
@@ -259,7 +262,9 @@ Curves
    doc/plots/sndr_levels_ss_hot.csv). The peak is 88.7 dB at
    -6 dBFS. SNDR stays above 80 dB from about -17 dBFS (by interpolation) to
    -1 dBFS, falls to 63 dB at 0 dBFS where the loop overloads, and runs
-   1 dB per dB below -20 dBFS (17.0 dB at -80 dBFS).
+   1 dB per dB below -20 dBFS (17.0 dB at -80 dBFS). The model's terms are
+   taken within +-0.5 FS, so above -6 dBFS the curve leaves out the leakage
+   twin's loss of headroom.
 
 .. figure:: layout/sc1.png
 
@@ -320,8 +325,15 @@ operation up to 250 C in a 180 nm partially depleted SOI CMOS process
 (journal article, Sections II and IV). It keeps that design's architecture:
 folded-cascode OTAs with dynamic switched-capacitor CMFB, a StrongARM
 comparator with an SR latch, first-stage capacitors ten times the second's,
-dummy-transistor junction-leakage compensation and the input-pair dummy
-mirrored by four. These things changed, for these reasons:
+and dummy-transistor junction-leakage compensation. ota2 keeps the
+input-pair dummy mirrored by four into the tail. These things changed, for
+these reasons:
+
+* In ota1 the input pair's sense device is a whole copy of one input device,
+  with both diffusions on the mirror input at about 1.2 V of reverse bias
+  against about 0.5 V on the tail. It therefore collects about four times
+  the tail's junction current, and its mirror divides by four instead of
+  multiplying.
 
 * Bulk junctions leak into wells and substrate, where the buried oxide
   blocked them. A drain junction here carries current to the substrate or

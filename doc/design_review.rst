@@ -251,12 +251,14 @@ block from its schematic.
      - In phase 2 the up copy's current goes to the input terminal.
      - Scratch transient at ff_hot before and after the change.
    * - 24
-     - Above about 0.8 FS the low plate is below vlift, the up follower rails
-       and its copy loads the plate from vlift.
+     - As the input rises past 0.5 FS the low plate nears vlift, and the up
+       follower's NMOS stacks to vlift lose headroom before it reaches it. At
+       0.8 FS held, at ff_hot, the twin's plates leak more than sc1_bare's.
      - minor
-     - None in the circuit. The datasheet gives 0.8 FS as the twin's range.
-       No row goes beyond 0.5 FS.
-     - None.
+     - None in the circuit. The datasheet gives the twin's figures at 0.5 FS
+       held and names this failing case. No row goes beyond 0.5 FS.
+     - None. int1_leak holds 0.5 FS alone, and no bench runs the twin above
+       it.
    * - 25
      - The copy stacks draw their own thresholds, as large a term under
        mismatch as the DAC switches' own.
