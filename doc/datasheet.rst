@@ -235,10 +235,10 @@ at +0.25 FS alone. The leakage ratio holds 1515 at ff_hot against the row's
 row's 10, because each DAC switch and its copy draw their own thresholds,
 and that row is out of reach (doc/leakage.rst). At -40 C the twin's currents
 are a few fA and its followers do not regulate, so its loop has no operating
-point to measure there. The summing nodes of the first integrator dip to 0.069 V at the fast,
-hot, low-supply crossing, against the 0.1 V budget (int1_loop at that
-crossing on the mirrored sc1 before its twin was drawn; doc/corners.rst holds
-the figures of the first drawing, 0.095 V).
+point to measure there. The summing nodes of the first integrator dip to
+0.069 V at the fast, hot, low-supply crossing, against the 0.1 V budget
+(int1_loop at that crossing on the mirrored sc1 before its twin was drawn;
+doc/corners.rst holds the figures of the first drawing, 0.095 V).
 
 The leakage twin's figures are taken at 0.5 FS held (``int1_leak``). As the
 input rises, the low plate comes near vlift (0.1 VDD), and the NMOS stacks of
@@ -334,7 +334,6 @@ these reasons:
   against about 0.5 V on the tail. It therefore collects about four times
   the tail's junction current, and its mirror divides by four instead of
   multiplying.
-
 * Bulk junctions leak into wells and substrate, where the buried oxide
   blocked them. A drain junction here carries current to the substrate or
   from its well, and at 125 C an off channel leaks four to five orders more

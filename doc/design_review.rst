@@ -256,7 +256,7 @@ block from its schematic.
        0.8 FS held, at ff_hot, the twin's plates leak more than sc1_bare's.
      - minor
      - None in the circuit. The datasheet gives the twin's figures at 0.5 FS
-       held and names this failing case. No row goes beyond 0.5 FS.
+       held and names this failing case.
      - None. int1_leak holds 0.5 FS alone, and no bench runs the twin above
        it.
    * - 25

@@ -8,9 +8,10 @@ sg13_lv devices, clocked at 150 kHz with an oversampling ratio of 512, followed
 by a sinc3 decimator. Hot hold nodes leak, so every pass gate and every
 current-carrying device on a high-impedance node has an off-state dummy beside
 it. Each OTA's input pair has a sense dummy: ota2 mirrors its current by four
-into the tail, and ota1 divides it by four. On the sampling plates a leakage twin does this actively: an
-off copy of each DAC switch sits on a node that a follower holds at the
-input's voltage, and a mirror returns the copy's current to the plate.
+into the tail, and ota1 divides it by four. On the sampling plates a leakage
+twin does this actively: an off copy of each DAC switch sits on a node that a
+follower holds at the input's voltage, and a mirror returns the copy's
+current to the plate.
 
 ```
             +--------+     +--------+     +------------+
